@@ -1,0 +1,132 @@
+Gimslope core loop: phase margin of the PTAT core, broken at the driver output
+.include cells/core_bjt.spice
+.include cells/core_loop.spice
+.include cells/steering.spice
+
+* supply
+vsup vdd 0 {vdd}
+
+* control pins: enabled, pointer at unit 0, I_P into sum, I_R into dump
+* (DC levels for the operating point, each through its own series resistor)
+ven en_src 0 {vdd}
+ren en_src en 1k
+ven_b en_b_src 0 0
+ren_b en_b_src en_b 1k
+vint_en int_en_src 0 {vdd}
+rint_en int_en_src int_en 1k
+vint_en_b int_en_b_src 0 0
+rint_en_b int_en_b_src int_en_b 1k
+vref_en ref_en_src 0 0
+rref_en ref_en_src ref_en 1k
+vref_en_b ref_en_b_src 0 {vdd}
+rref_en_b ref_en_b_src ref_en_b 1k
+vdem0 dem0_src 0 {vdd}
+rdem0 dem0_src dem0 1k
+vdem0_b dem0_b_src 0 0
+rdem0_b dem0_b_src dem0_b 1k
+vdem1 dem1_src 0 0
+rdem1 dem1_src dem1 1k
+vdem1_b dem1_b_src 0 {vdd}
+rdem1_b dem1_b_src dem1_b 1k
+vdem2 dem2_src 0 0
+rdem2 dem2_src dem2 1k
+vdem2_b dem2_b_src 0 {vdd}
+rdem2_b dem2_b_src dem2_b 1k
+vdem3 dem3_src 0 0
+rdem3 dem3_src dem3 1k
+vdem3_b dem3_b_src 0 {vdd}
+rdem3_b dem3_b_src dem3_b 1k
+vdem4 dem4_src 0 0
+rdem4 dem4_src dem4 1k
+vdem4_b dem4_b_src 0 {vdd}
+rdem4_b dem4_b_src dem4_b 1k
+vdem5 dem5_src 0 0
+rdem5 dem5_src dem5 1k
+vdem5_b dem5_b_src 0 {vdd}
+rdem5_b dem5_b_src dem5_b 1k
+vdem6 dem6_src 0 0
+rdem6 dem6_src dem6 1k
+vdem6_b dem6_b_src 0 {vdd}
+rdem6_b dem6_b_src dem6_b 1k
+vdem7 dem7_src 0 0
+rdem7 dem7_src dem7 1k
+vdem7_b dem7_b_src 0 {vdd}
+rdem7_b dem7_b_src dem7_b 1k
+vdem8 dem8_src 0 0
+rdem8 dem8_src dem8 1k
+vdem8_b dem8_b_src 0 {vdd}
+rdem8_b dem8_b_src dem8_b 1k
+
+* circuit under test; the base net is split at the driver output for the loop probe
+xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base_bjt 0 c_rep b_rep_bjt core_bjt
+xloop vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base_drv ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
++ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0_b dem1_b dem2_b dem3_b dem4_b dem5_b dem6_b dem7_b dem8_b c_rep b_rep core_loop
+xsteer vdd 0 ptat_gate vbe_gate pcas sum int_en int_en_b ref_en ref_en_b en en_b steering
+
+* bias loads standing for the integrator and comparator inputs
+xlint ibias_int ibias_int 0 0 sg13_hv_nmos w=2u l=2u
+xlcmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=2u l=2u
+
+* test equipment: the integrator's virtual ground stood in by 1.8 V through 10 kOhm
+vsum sum_src 0 1.8
+rsum sum_src sum 10k
+
+* loop probe (Tian): series voltage and shunt current injection at the driver output
+vinj base_bjt base_drv dc 0 ac 1
+iinj 0 base_drv dc 0 ac 0
+
+* the same probe on the base-current replica's own follower loop
+vinjr b_rep_bjt b_rep dc 0 ac 0
+iinjr 0 b_rep dc 0 ac 0
+
+* operating-point hints, so the solver finds the running state and not the all-off one
+.nodeset v(base_bjt)=0.66 v(base_drv)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.1} v(vbe_gate)={vdd-1.1}
+.nodeset v(pcas)={vdd-1.6} v(xloop.vcas)=1.6 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
+.option itl1=2000 itl2=500
+.nodeset v(c_rep)=1.1 v(b_rep)=0.66 v(b_rep_bjt)=0.66
+.nodeset v(c0)=0.9 v(c1)=0.9 v(c2)=0.9 v(c3)=0.9 v(c4)=0.9 v(c5)=0.9 v(c6)=0.9 v(c7)=0.9 v(c8)=0.9
+
+.control
+save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)
+op
+
+* core loop, broken at the driver output
+ac dec 40 10 1g
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 10 1g
+let tv = -ac1.v(base_drv)/ac1.v(base_bjt)
+let iv = -ac2.i(vinj)
+let ti = -(iv - 1)/iv
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf
+meas ac dc_gain_db find tdb at=10
+let phase_margin_deg = 180 + ph_ugf
+print dc_gain_db
+print ugf
+print phase_margin_deg
+
+* replica loop, broken at its follower output
+alter iinj acmag=0
+alter vinjr acmag=1
+ac dec 40 10 1g
+alter vinjr acmag=0
+alter iinjr acmag=1
+ac dec 40 10 1g
+let tvr = -ac3.v(b_rep)/ac3.v(b_rep_bjt)
+let ivr = -ac4.i(vinjr)
+let tir = -(ivr - 1)/ivr
+let tlr = (tvr*tir - 1)/(tvr + tir + 2)
+let tdbr = db(tlr)
+let tphr = 180/pi*cph(tlr)
+meas ac ugf_replica when tdbr=0 fall=1
+meas ac ph_replica find tphr at=ugf_replica
+let replica_phase_margin_deg = 180 + ph_replica
+print replica_phase_margin_deg
+setplot ac2
+wrdata loopgain.txt tdb tph
+.endc
+.end

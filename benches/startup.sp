@@ -1,0 +1,151 @@
+Gimslope core start-up: supply ramp, enable cycle, pointer step and power-down
+.include cells/core_bjt.spice
+.include cells/core_loop.spice
+.include cells/steering.spice
+
+* supply, 10 us ramps up and down, split to read each block's current
+vsup vdd 0 pwl(0 0 10u {vdd} 580u {vdd} 590u 0)
+vicore vdd vdd_core 0
+visteer vdd vdd_steer 0
+
+* control pins through series resistors, 1 ns edges
+ven en_src 0 pwl(0u 0 10u {vdd} 220u {vdd} 220.001u 0 240u 0 240.001u {vdd} 580u {vdd} 590u 0)
+ren en_src en 1k
+ven_b en_b_src 0 pwl(0u 0 10u 0 220u 0 220.001u {vdd} 240u {vdd} 240.001u 0 580u 0 590u 0)
+ren_b en_b_src en_b 1k
+vint_en int_en_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 450u {vdd} 450.001u 0 453.2u 0 453.201u {vdd} 580u {vdd} 590u 0)
+rint_en int_en_src int_en 1k
+vint_en_b int_en_b_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 450u 0 450.001u {vdd} 453.2u {vdd} 453.201u 0 580u 0 590u 0)
+rint_en_b int_en_b_src int_en_b 1k
+vref_en ref_en_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 580u 0 590u 0)
+rref_en ref_en_src ref_en 1k
+vref_en_b ref_en_b_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 580u {vdd} 590u 0)
+rref_en_b ref_en_b_src ref_en_b 1k
+vdem0 dem0_src 0 pwl(0u 0 10u {vdd} 450u {vdd} 450.001u 0 580u 0 590u 0)
+rdem0 dem0_src dem0 1k
+vdem0_b dem0_b_src 0 pwl(0u 0 10u 0 450u 0 450.001u {vdd} 580u {vdd} 590u 0)
+rdem0_b dem0_b_src dem0_b 1k
+vdem1 dem1_src 0 pwl(0u 0 10u 0 450u 0 450.001u {vdd} 580u {vdd} 590u 0)
+rdem1 dem1_src dem1 1k
+vdem1_b dem1_b_src 0 pwl(0u 0 10u {vdd} 450u {vdd} 450.001u 0 580u 0 590u 0)
+rdem1_b dem1_b_src dem1_b 1k
+vdem2 dem2_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem2 dem2_src dem2 1k
+vdem2_b dem2_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem2_b dem2_b_src dem2_b 1k
+vdem3 dem3_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem3 dem3_src dem3 1k
+vdem3_b dem3_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem3_b dem3_b_src dem3_b 1k
+vdem4 dem4_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem4 dem4_src dem4 1k
+vdem4_b dem4_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem4_b dem4_b_src dem4_b 1k
+vdem5 dem5_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem5 dem5_src dem5 1k
+vdem5_b dem5_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem5_b dem5_b_src dem5_b 1k
+vdem6 dem6_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem6 dem6_src dem6 1k
+vdem6_b dem6_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem6_b dem6_b_src dem6_b 1k
+vdem7 dem7_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem7 dem7_src dem7 1k
+vdem7_b dem7_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem7_b dem7_b_src dem7_b 1k
+vdem8 dem8_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
+rdem8 dem8_src dem8 1k
+vdem8_b dem8_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
+rdem8_b dem8_b_src dem8_b 1k
+
+* circuit under test
+xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base 0 c_rep b_rep core_bjt
+xloop vdd_core 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
++ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0_b dem1_b dem2_b dem3_b dem4_b dem5_b dem6_b dem7_b dem8_b c_rep b_rep core_loop
+xsteer vdd_steer 0 ptat_gate vbe_gate pcas sum int_en int_en_b ref_en ref_en_b en en_b steering
+
+* bias loads standing for the integrator and comparator inputs
+xlint ibias_int ibias_int 0 0 sg13_hv_nmos w=2u l=2u
+xlcmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=2u l=2u
+
+* test equipment: the integrator's virtual ground stood in by 1.8 V through 10 kOhm,
+* ramped with the supply as the integrator's vcm would be
+vsum sum_src 0 pwl(0 0 10u 1.8 580u 1.8 590u 0)
+rsum sum sum_src 10k
+
+* The collectors float while the core is off. A 10 GOhm shunt on every node and a tighter
+* truncation-error tolerance keep the solver from stalling on the 1 ns enable edge.
+.option rshunt=1e10 trtol=1
+
+.control
+save v(e_q2) i(vsum) i(vicore) i(visteer) v(base) v(c0) v(e0) v(c1) v(e1) v(c2) v(e2) v(c3) v(e3) v(c4) v(e4) v(c5) v(e5) v(c6) v(e6) v(c7) v(e7) v(c8) v(e8)
+tran 20n 610u 0 0.2u
+
+* PTAT current (R1 voltage) after the ramp and after enable, against 205 us enabled
+meas tran r1_ramp find v(e_q2) at=30u
+meas tran r1_ramp_ref avg v(e_q2) from=214u to=215u
+meas tran r1_en find v(e_q2) at=260u
+meas tran r1_en_ref avg v(e_q2) from=444u to=445u
+let ptat_error_pct = 100*(r1_ramp/r1_ramp_ref - 1)
+print ptat_error_pct
+let ptat_error_pct = 100*(r1_en/r1_en_ref - 1)
+print ptat_error_pct
+
+* highest VCE over the whole run
+let vce = v(c0) - v(e0)
+let vce_max_v = vecmax(vce)
+let vce = v(c1) - v(e1)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c2) - v(e2)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c3) - v(e3)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c4) - v(e4)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c5) - v(e5)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c6) - v(e6)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c7) - v(e7)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+let vce = v(c8) - v(e8)
+if vecmax(vce) > vce_max_v
+  let vce_max_v = vecmax(vce)
+end
+print vce_max_v
+
+* currents at pointer 0, and the core's own supply
+meas tran ip avg i(vsum) from=180u to=190u
+meas tran ir avg i(vsum) from=205u to=214u
+meas tran icore avg i(vicore) from=180u to=190u
+meas tran isteer avg i(visteer) from=180u to=190u
+let ip_ua = ip*1e6
+let ir_ua = -ir*1e6
+let mu = -ip/ir
+let core_supply_ua = icore*1e6
+let steering_supply_ua = isteer*1e6
+print ip_ua ir_ua mu core_supply_ua steering_supply_ua
+
+* settling after the pointer step: mean I_P over the integrate window against its settled value
+meas tran ip_rotate avg i(vsum) from=453.2u to=466.0u
+meas tran ip_settled avg i(vsum) from=560u to=570u
+let rotate_error_pct = 100*(ip_rotate/ip_settled - 1)
+print rotate_error_pct
+let r1_step = 100*(v(e_q2)/r1_en_ref - 1)
+wrdata startup_trace.txt v(e_q2) i(vsum) v(base)
+.endc
+.end

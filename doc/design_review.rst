@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only
+the specification and the plan. Each finding below came with a failing case
+worked through by hand, and the plan was changed before design work began. A
+second reading of the plan added findings 13 to 15. No limit was eased for any
+of them.
+
+The last column names the bench or row that shows the case. Where that bench
+or row is not built yet, the case stands in ``signoff/pending`` under the key
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - The kit draws a 10 % sigma of emitter area for every npn13G2. One unit
+       against eight then has 2.8 mV sigma of dVBE, a gain error that the
+       one-point trim cannot remove (2 to 6 C at 125 C).
+     - Nine units, any of which can be Q1, and the role moves by one unit
+       after every pass. The core has a select line per unit.
+     - ``model_error_mismatch`` (pending, model not built)
+   * - 2
+     - serious
+     - Spike charge reaches the summing node on 2(N + M) edges, not 256. At
+       0.3 fC per edge the shift nears 1 LSB at the slow corner. A disturbance
+       of the core does not cancel in mu, because VBE/R2 follows it weakly.
+     - Spike charge budget 0.15 fC per edge, and the mean change of the
+       PTAT and VBE copies under spikes budgeted on its own at 0.5 %.
+     - ``spike_shift`` (supply bench)
+   * - 3
+     - serious
+     - ARM stopped on the first low comparator sample, a decision at almost
+       no overdrive, so one run can take an extra ARM cycle and move the code
+       by up to 0.84 LSB against the run it is compared with.
+     - ARM integrates I_P for exactly 16 cycles without reading the
+       comparator.
+     - ``spike_shift``, ``supply_shift`` (supply bench); the sequencer has
+       a fixed ARM count
+   * - 4
+     - serious
+     - Codes of two runs each start from their own ZERO residue, so two runs
+       with mu equal to 0.1 % can differ by 2 LSB.
+     - Converter benches print the fractional code (the count corrected by
+       the residues the run measures). The model must run ARM and ZERO from
+       block data.
+     - convert and supply benches print it; ``model_agreement`` (pending)
+   * - 5
+     - serious
+     - With the core current near zero a cascode whose gate is held up lifts
+       its source by n VT ln(1 uA / 1 nA), so a collector at 1.2 V reaches
+       1.51 V VCE.
+     - Collectors sit at 0.8 to 1.0 V. The cascode gate bias collapses with
+       the core current and is pulled to vss while disabled.
+     - ``vce_max`` (startup bench, whole run)
+   * - 6
+     - moderate
+     - A start-up that acts only on the supply ramp would pass a ramp-only
+       bench and never restart after enable. A slow tail can pass against a
+       reference taken 10 us later.
+     - The startup bench reads the PTAT current 20 us after the ramp and 20 us
+       after enable rises, each against the value after 200 us enabled.
+     - ``ptat_startup`` (startup bench)
+   * - 7
+     - moderate
+     - valid strobed only when the code changed, so a host could wait for
+       ever at a steady temperature, and an old code looked like a reading.
+     - valid strobes after every completed code. ready is high from the first
+       complete code after reset, enable or a mode change.
+     - sequencer RTL; ``logic_bench`` (pending)
+   * - 8
+     - moderate
+     - The sampling clock edge carries a spike, which can pull a comparator
+       part-way through its transition to the other side.
+     - The comparator must hold its output under a 100 mV droop while its
+       input is more than one LSB from the threshold.
+     - ``spike_shift`` (supply bench)
+   * - 9
+     - moderate
+     - Core loop margin and start-up simulated without the steering mirrors,
+       which put about 4 pF and 2.5 pF inside the loop.
+     - The core_loop and startup benches include the steering block and the
+       bias inputs.
+     - ``core_phase_margin``, ``ptat_startup``
+   * - 10
+     - moderate
+     - The pair's base current flows in the VBE branch: 0.63 % of VBE/R2 at
+       125 C and 1.09 % with hbt wcs, against a 0.5 % budget, and it changes
+       with the corner.
+     - Base-current compensation in core_loop, and the measured share given
+       to the model at each corner.
+     - ``model_error`` (pending); the compensation is not built yet
+   * - 11
+     - moderate
+     - The CI budget rested on an unmeasured converter run time.
+     - The run time of one typical convert run and of one spiked fast run are
+       measured and recorded.
+     - README, CPU time section
+   * - 12
+     - minor
+     - SETTLE counted only from enable, the comparator had no enable, and the
+       comparator delay was budgeted at 8 mV overdrive where one slow-corner
+       step is 6.5 mV.
+     - SETTLE follows the later of reset release and enable rise, the
+       comparator has an enable, and its delay is budgeted at 6.5 mV.
+     - sequencer RTL; convert bench
+   * - 13
+     - serious
+     - Spike and supply shifts repeat in all 32 passes of a long code. A quiet
+       trim plus 0.74 LSB of shift per pass moves the 4096-cycle code by about
+       2.6 C, yet every row can pass.
+     - The model must apply the supply bench's fractional spike and supply
+       shifts to every pass, after a quiet trim at nominal supply, before the
+       temperature error is taken.
+     - ``model_error`` (pending, model not built)
+   * - 14
+     - serious
+     - Core settling after a pointer step was never measured. A 4 us time
+       constant passes the start-up row but leaves 0.7 % of I_P wrong over the
+       next INTEGRATE, with the same sign at every step.
+     - The startup bench steps the pointer with the ROTATE timing and prints
+       the mean error of I_P over the INTEGRATE window that follows.
+     - startup bench, figure ``rotate_error_pct``
+   * - 15
+     - serious
+     - Long codes that start at different pointer positions use different
+       extra units and jump by about 0.8 C rms at a constant temperature.
+     - The pointer returns to unit 0 in the ROTATE before every 4096-cycle
+       code.
+     - sequencer RTL; ``logic_bench`` (pending)
