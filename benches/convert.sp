@@ -5,8 +5,17 @@ Gimslope convert bench: whole converter, one 128-cycle pass at pointer 0
 .include benches/gimslope_converter.spice
 .include benches/converter_sources.spice
 
+* Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
+* trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
+* of switched-off branches.
+.options method=trap rshunt=1e12
+
 .control
 set num_threads=1
+* XSPICE parts make ngspice cut trtol to 1, which took 21 CPU minutes for one
+* pass. Every event here is locked to the clock source, whose edges are
+* breakpoints, so the normal trtol of 7 with a 5 ns step limit is kept.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#branch
@@ -14,7 +23,7 @@ save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#
 
 * run to the first valid strobe and 150 ns beyond it
 stop when v(valid) > 0.6
-tran 5n 100u
+tran 5n 100u 0 5n uic
 let strobe_end = time[length(time) - 1] + 150n
 delete all
 stop when time > strobe_end

@@ -2,19 +2,21 @@
 
 .param supply_run={vdd} spike_depth=0
 
-* supply, with 100 mV droops of 2 ns at every clock edge when spike_depth is set
-vsupply vdd_source 0 dc {supply_run}
+* Supplies rise in 1 us from zero, so the run starts from a real power-up
+* and not from an operating point of a half-biased circuit. Droops of 2 ns
+* sit on every clock edge when spike_depth is set.
+vsupply vdd_source 0 pwl(0 0 1u {supply_run})
 vspike vdd vdd_source pulse(0 {-spike_depth} 49.5n 0.5n 0.5n 1n 50n)
-vlogic vdd_logic 0 {vdd_logic}
+vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 
 * 10 MHz clock with 1 ns edges through its wiring resistance
 vclock clock_source 0 pulse(0 {vdd_logic} 50n 1n 1n 49n 100n)
 rclock clock_source clk_pad 200
 
 * reset release, then enable
-vreset reset_source 0 pwl(0 0 200n 0 201n {vdd_logic})
+vreset reset_source 0 pwl(0 0 1.5u 0 1.501u {vdd_logic})
 rreset reset_source rst_n_pad 1k
-venable enable_source 0 pwl(0 0 300n 0 301n {vdd_logic})
+venable enable_source 0 pwl(0 0 1.6u 0 1.601u {vdd_logic})
 renable enable_source enable_pad 1k
 rmode long_mode_pad 0 1k
 

@@ -82,9 +82,9 @@ iinjr 0 b_rep dc 0 ac 0
 * operating-point hints, so the solver finds the running state and not the all-off one
 .nodeset v(base_bjt)=0.66 v(base_drv)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.1} v(vbe_gate)={vdd-1.1}
 .nodeset v(pcas)={vdd-1.6} v(xloop.vcas)=1.6 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
-.option itl1=2000 itl2=500
 .nodeset v(c_rep)=1.1 v(b_rep)=0.66 v(b_rep_bjt)=0.66
 .nodeset v(c0)=0.9 v(c1)=0.9 v(c2)=0.9 v(c3)=0.9 v(c4)=0.9 v(c5)=0.9 v(c6)=0.9 v(c7)=0.9 v(c8)=0.9
+.option itl1=2000 itl2=500
 
 .control
 save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)

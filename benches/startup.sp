@@ -65,8 +65,10 @@ xloop vdd_core 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base
 xsteer vdd_steer 0 ptat_gate vbe_gate pcas sum int_en int_en_b ref_en ref_en_b en en_b steering
 
 * bias loads standing for the integrator and comparator inputs
-xlint ibias_int ibias_int 0 0 sg13_hv_nmos w=2u l=2u
-xlcmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=2u l=2u
+viint ibias_int ibias_int_load 0
+vicmp ibias_cmp ibias_cmp_load 0
+xlint ibias_int_load ibias_int_load 0 0 sg13_hv_nmos w=2u l=2u
+xlcmp ibias_cmp_load ibias_cmp_load 0 0 sg13_hv_nmos w=2u l=2u
 
 * test equipment: the integrator's virtual ground stood in by 1.8 V through 10 kOhm,
 * ramped with the supply as the integrator's vcm would be
@@ -78,7 +80,7 @@ rsum sum sum_src 10k
 .option rshunt=1e10 trtol=1
 
 .control
-save v(e_q2) i(vsum) i(vicore) i(visteer) v(base) v(c0) v(e0) v(c1) v(e1) v(c2) v(e2) v(c3) v(e3) v(c4) v(e4) v(c5) v(e5) v(c6) v(e6) v(c7) v(e7) v(c8) v(e8)
+save v(e_q2) i(vsum) i(vicore) i(visteer) i(viint) i(vicmp) v(base) v(c_rep) v(c0) v(e0) v(c1) v(e1) v(c2) v(e2) v(c3) v(e3) v(c4) v(e4) v(c5) v(e5) v(c6) v(e6) v(c7) v(e7) v(c8) v(e8)
 tran 20n 610u 0 0.2u
 
 * PTAT current (R1 voltage) after the ramp and after enable, against 205 us enabled
@@ -126,19 +128,31 @@ let vce = v(c8) - v(e8)
 if vecmax(vce) > vce_max_v
   let vce_max_v = vecmax(vce)
 end
+* the base-current replica is an npn13G2 too, with its emitter on vss
+let vce_replica_max_v = vecmax(v(c_rep))
+if vce_replica_max_v > vce_max_v
+  let vce_max_v = vce_replica_max_v
+end
 print vce_max_v
+print vce_replica_max_v
 
-* currents at pointer 0, and the core's own supply
+* currents at pointer 0, and the supply of each block (the core's includes the two bias outputs)
 meas tran ip avg i(vsum) from=180u to=190u
 meas tran ir avg i(vsum) from=205u to=214u
 meas tran icore avg i(vicore) from=180u to=190u
 meas tran isteer avg i(visteer) from=180u to=190u
+meas tran iint avg i(viint) from=180u to=190u
+meas tran icmp avg i(vicmp) from=180u to=190u
+let ibias_int_ua = iint*1e6
+let ibias_cmp_ua = icmp*1e6
+print ibias_int_ua ibias_cmp_ua
 let ip_ua = ip*1e6
 let ir_ua = -ir*1e6
 let mu = -ip/ir
 let core_supply_ua = icore*1e6
+let core_own_supply_ua = (icore - iint - icmp)*1e6
 let steering_supply_ua = isteer*1e6
-print ip_ua ir_ua mu core_supply_ua steering_supply_ua
+print ip_ua ir_ua mu core_supply_ua core_own_supply_ua steering_supply_ua
 
 * settling after the pointer step: mean I_P over the integrate window against its settled value
 meas tran ip_rotate avg i(vsum) from=453.2u to=466.0u

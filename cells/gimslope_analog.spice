@@ -18,11 +18,11 @@ xshift_dem7 vdd vdd_logic vss dem7 sel7 sel7_b level_up
 xshift_dem8 vdd vdd_logic vss dem8 sel8 sel8_b level_up
 
 * bipolar core and its loop
-xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base vss core_bjt
+xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base vss c_rep b_rep core_bjt
 xloop vdd vss c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base
 + ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b sel8_b core_loop
++ sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b sel8_b c_rep b_rep core_loop
 
 * current steering, integrator and comparator
 xsteer vdd vss ptat_gate vbe_gate pcas sum int_on int_on_b ref_on ref_on_b en en_b steering

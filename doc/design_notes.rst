@@ -71,3 +71,90 @@ Current ratio read from vint
    and supply benches take the slopes from vint minus sum, the voltage across
    the capacitor, on which C is 20.01 pF in both phases. Run: integrator ramp
    at typical, 27 C.
+
+Bipolar core and steering
+-------------------------
+
+Loop unstable with the Q1 side as the mirror diode
+   Symptom: the core loop had -114 deg of phase margin with 2 pF on the
+   driver gate, -35 deg with 20 pF, and about -190 deg with a Miller
+   capacitor. Cause: with the Q1 collector as the mirror diode, the mirror
+   pole gives a right-half-plane zero near 0.5 MHz. Fix: the Q2 side is the
+   diode (ptat_gate), the Q1 collector ``x`` is the high-impedance node and
+   drives an NMOS follower into the base, so the mirror pole now gives a
+   left-half-plane zero, and ``x`` carries 2 pF to vss. The margin is now 86
+   to 89 deg. Run: ``signoff sim signoff/gimslope.toml core_loop`` at the
+   typical, slow and fast corners.
+
+Start-up left on in steady state
+   Symptom: I_P settled at 1.38 uA with 74 mV of dVBE at 27 C. Cause: the
+   start-up trickle, a long NMOS at VGS = vdd, carried about 3 uA. Fix: the
+   trickle is mirrored down from a long PMOS chain to about 50 nA. Run: startup
+   bench, typical, 27 C.
+
+Start-up cut off the Q2 diode
+   Symptom: ptat_error_pct of 10 % at the slow corner, 125 C and 3.0 V. Cause:
+   pcas comes from the driver current, which starts late, so the PMOS cascode
+   of the Q2 diode stayed off. Fix: the start-up pull-up also pulls pcas down.
+   Run: startup bench, slow corner.
+
+Slow start when hot at 3.0 V
+   Symptom: -1.35 % at the slow corner, 125 C and 3.0 V after the replica was
+   added. Cause: the pull-up on ``x`` was too weak for the extra load. Fix: its
+   length went from 20 um to 5 um. Run: startup bench, slow corner.
+
+Replica collector near the VCE limit
+   Symptom: the base-current replica's collector sat at 1.51 V at the slow
+   corner and -40 C. Cause: its follower was too narrow, so its VGS was large.
+   Fix: the follower went from 1 um to 10 um wide, which gives 1.46 to
+   1.48 V. A cascode on the replica would fix it properly, but that version's
+   AC operating point did not converge at the slow corner and -40 C. The
+   startup bench now counts the replica in vce_max_v as well, since it is an
+   npn13G2 too, and reads 1.476 V there. The replica cascode stays open in
+   signoff/pending. Run: ``signoff sim signoff/gimslope.toml startup --corner
+   slow``.
+
+VBIC stall at the enable edge
+   Symptom: "timestep too small" in the npn13G2 instances at the 1 ns enable
+   edge, in every -40 C startup run. Cause: the idle, cold core was kicked by
+   the full-speed edge of the level shifter. Fix: en and en_b are filtered to
+   about 20 ns inside core_loop, and the startup deck runs with rshunt=1e10.
+   Run: startup bench, typical, -40 C.
+
+Whole converter
+---------------
+
+Operating point of the whole converter
+   Symptom: gmin and source stepping failed and the transient operating point
+   stopped with "timestep too small". Cause: at time zero the sequencer has
+   delivered no output yet and every block is off, which leaves nodes with
+   nothing but junction leakage to hold them. Fix: the converter benches start
+   from a real power-up, with both supplies rising in 1 us from zero and the
+   run started from zero volts (``uic``). Run: ``signoff sim
+   signoff/gimslope.toml convert --corner typical --at temp=27``.
+
+CPU time of one pass
+   Symptom: one convert run at typical and 27 C took 21 CPU minutes, against
+   the plan's budget of 2. Cause: with XSPICE parts in the deck ngspice cuts
+   the truncation-error factor trtol from 7 to 1, and every clock edge then
+   cost about 45 time points of about 16 ms each with some 350 PSP devices.
+   Fix: the converter benches set ``xtrtol=7`` and a 5 ns step limit. Every
+   digital event is locked to the clock source, whose edges are breakpoints.
+   Gear then stalled in the npn13G2 models at the enable edge, so the
+   converter benches use trap integration and 1 TOhm node shunts. The same
+   pass then took 9.7 CPU minutes and gave code 80 with a code error of
+   0.600 LSB and a fractional error of 0.037 LSB, against 0.608 LSB and 0.036 LSB
+   with trtol 1 and gear. This is still five times the plan's budget. Runs:
+   the convert deck by hand at typical and 27 C with both settings.
+
+Supply bench cannot restart the sequencer
+   Symptom: the second case of the supply deck stopped with "This VVP
+   simulation has already run and can not be reused" and mismatched
+   co-simulator port counts, and its file name came out as ``supply_``. Cause:
+   d_cosim with Icarus runs once per ngspice process, so ``reset`` between
+   supply cases cannot bring the sequencer back, and a ``>`` inside ``let``
+   was taken as output redirection. Fix: none yet. The supply bench is taken
+   out of the sign-off configuration and listed in signoff/pending. It will
+   become a command bench that runs one deck for each supply case. Run:
+   ``signoff sim signoff/gimslope.toml supply --corner typical --at temp=27``
+   on the first cut of the deck.

@@ -35,7 +35,7 @@ given.
        of the core does not cancel in mu, because VBE/R2 follows it weakly.
      - Spike charge budget 0.15 fC per edge, and the mean change of the
        PTAT and VBE copies under spikes budgeted on its own at 0.5 %.
-     - ``spike_shift`` (supply bench)
+     - ``spike_shift`` (pending, supply bench not built yet)
    * - 3
      - serious
      - ARM stopped on the first low comparator sample, a decision at almost
@@ -43,8 +43,8 @@ given.
        by up to 0.84 LSB against the run it is compared with.
      - ARM integrates I_P for exactly 16 cycles without reading the
        comparator.
-     - ``spike_shift``, ``supply_shift`` (supply bench); the sequencer has
-       a fixed ARM count
+     - the sequencer's fixed ARM count; ``spike_shift`` and
+       ``supply_shift`` (pending, supply bench not built yet)
    * - 4
      - serious
      - Codes of two runs each start from their own ZERO residue, so two runs
@@ -52,7 +52,7 @@ given.
      - Converter benches print the fractional code (the count corrected by
        the residues the run measures). The model must run ARM and ZERO from
        block data.
-     - convert and supply benches print it; ``model_agreement`` (pending)
+     - the convert bench prints it; ``model_agreement`` (pending)
    * - 5
      - serious
      - With the core current near zero a cascode whose gate is held up lifts
@@ -82,7 +82,8 @@ given.
        part-way through its transition to the other side.
      - The comparator must hold its output under a 100 mV droop while its
        input is more than one LSB from the threshold.
-     - ``spike_shift`` (supply bench)
+     - comparator droop runs at every corner (design notes); ``spike_shift``
+       (pending, supply bench not built yet)
    * - 9
      - moderate
      - Core loop margin and start-up simulated without the steering mirrors,
@@ -97,13 +98,13 @@ given.
        with the corner.
      - Base-current compensation in core_loop, and the measured share given
        to the model at each corner.
-     - ``model_error`` (pending); the compensation is not built yet
+     - the compensation in core_loop; ``model_error`` (pending)
    * - 11
      - moderate
      - The CI budget rested on an unmeasured converter run time.
      - The run time of one typical convert run and of one spiked fast run are
        measured and recorded.
-     - README, CPU time section
+     - README, CPU time section; ``ci_time`` (pending)
    * - 12
      - minor
      - SETTLE counted only from enable, the comparator had no enable, and the
