@@ -158,3 +158,18 @@ Supply bench cannot restart the sequencer
    become a command bench that runs one deck for each supply case. Run:
    ``signoff sim signoff/gimslope.toml supply --corner typical --at temp=27``
    on the first cut of the deck.
+
+Converter stalls at the slow corner
+   Symptom: at the slow corner the convert runs at -40 and 125 C stop with
+   "timestep too small" about 10 ns after the core is enabled (1.97 us), in
+   the replica npn13G2 at 125 C and on the bias_en line at -40 C. The run at
+   27 C completes with a code error of 0.064 LSB. Cause: not found yet. The
+   same stall was seen at the typical corner with gear integration and
+   trtol 7, and these settings did not remove it there: node shunts of
+   1 TOhm and 10 GOhm, gmin of 1e-11, itl4 of 100, gear of order one, and a
+   2 ns step limit. Trap integration removed it at the typical corner only.
+   A 1 ns step limit passed the enable edge at the typical corner in a short
+   run, and was not taken further because it adds at least 50 000 time points
+   to a pass. Fix: none yet, the code row stays in
+   signoff/pending. Runs: ``signoff sim signoff/gimslope.toml convert --corner
+   slow`` and the typical-corner deck by hand with each setting.
