@@ -14,7 +14,8 @@ Gimslope convert bench: whole converter, one 128-cycle pass at pointer 0
 set num_threads=1
 * XSPICE parts make ngspice cut trtol to 1, which took 21 CPU minutes for one
 * pass. Every event here is locked to the clock source, whose edges are
-* breakpoints, so the normal trtol of 7 with a 5 ns step limit is kept.
+* breakpoints, so the normal trtol of 7 is kept. The step limit is 2 ns
+* because 5 ns stalled at the enable edge at the slow corner.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +24,7 @@ save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#
 
 * run to the first valid strobe and 150 ns beyond it
 stop when v(valid) > 0.6
-tran 5n 100u 0 5n uic
+tran 2n 100u 0 2n uic
 let strobe_end = time[length(time) - 1] + 150n
 delete all
 stop when time > strobe_end

@@ -160,16 +160,17 @@ Supply bench cannot restart the sequencer
    on the first cut of the deck.
 
 Converter stalls at the slow corner
-   Symptom: at the slow corner the convert runs at -40 and 125 C stop with
-   "timestep too small" about 10 ns after the core is enabled (1.97 us), in
+   Symptom: at the slow corner the convert runs at -40 and 125 C stopped with
+   "timestep too small" about 10 ns after the core was enabled (1.97 us), in
    the replica npn13G2 at 125 C and on the bias_en line at -40 C. The run at
-   27 C completes with a code error of 0.064 LSB. Cause: not found yet. The
-   same stall was seen at the typical corner with gear integration and
-   trtol 7, and these settings did not remove it there: node shunts of
-   1 TOhm and 10 GOhm, gmin of 1e-11, itl4 of 100, gear of order one, and a
-   2 ns step limit. Trap integration removed it at the typical corner only.
-   A 1 ns step limit passed the enable edge at the typical corner in a short
-   run, and was not taken further because it adds at least 50 000 time points
-   to a pass. Fix: none yet, the code row stays in
-   signoff/pending. Runs: ``signoff sim signoff/gimslope.toml convert --corner
-   slow`` and the typical-corner deck by hand with each setting.
+   27 C completed. Cause: with a 5 ns step limit and trtol 7 the solver took
+   too long a step into the enable edge, where the filtered enable, the
+   start-up kick and the idle, cold core all move at once. With gear
+   integration the same stall was seen at the typical corner, and these did
+   not remove it there: node shunts of 1 TOhm and 10 GOhm, gmin of 1e-11,
+   itl4 of 100, and gear of order one. Fix: trap integration and a 2 ns step
+   limit. All nine corner and temperature points then complete, and the seven
+   that completed before give the same codes and code errors to four places.
+   Runs: ``signoff sim signoff/gimslope.toml convert --corner slow`` before,
+   and the nine convert decks by hand with the 2 ns limit, then ``signoff
+   run`` in ``.ci/run``.

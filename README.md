@@ -56,9 +56,9 @@ Every figure below is from schematic simulation (no layout is drawn yet) with ju
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | code_typical | within 2 LSB | 0.600 LSB (code 80, 128 I_P/I_R = 79.40) | typical, 27 C | `make typ` |
-| code | within 2 LSB | -0.315, 0.600, 0.340 LSB at -40, 27, 125 C | typical | `make typ` |
-| code | within 2 LSB | 0.064 LSB at 27 C; no value at -40 and 125 C (the run stops at the enable edge, see signoff/pending) | slow | `signoff sim signoff/gimslope.toml convert --corner slow` |
-| code | within 2 LSB | -0.496, 0.362, 0.568 LSB at -40, 27, 125 C | fast | the convert deck at the fast corner, run by hand with ngspice |
+| code | within 2 LSB | -0.315, 0.600, 0.340 LSB at -40, 27, 125 C | typical | `make typ`, and `signoff run` in `.ci/run` |
+| code | within 2 LSB | -0.015, 0.064, 0.228 LSB at -40, 27, 125 C | slow | `signoff run signoff/gimslope.toml` in `.ci/run` |
+| code | within 2 LSB | -0.496, 0.362, 0.568 LSB at -40, 27, 125 C | fast | `signoff run signoff/gimslope.toml` in `.ci/run` |
 | analog_current | at most 100 uA | 42.7 uA | typical, 27 C | `make typ` |
 | integrator_phase_margin | at least 60 deg | 84.8 to 85.2 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` |
 | core_phase_margin | at least 60 deg | 84.9 to 88.2 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` |
@@ -109,8 +109,8 @@ The code error is the count minus 128 times the ratio of the two currents of the
 
 ## CPU time
 
-One convert run at the typical corner and 27 C (power-up, SETTLE and one pass, 52 us) took 583 s of CPU, measured with /usr/bin/time on the deck that `signoff sim` writes, on this project's 8-core machine. That is about five times the 2 CPU minutes that the plan budgets. Before the converter benches set `xtrtol=7` the same run took 21 CPU minutes (design notes, whole converter).
+One convert run at the typical corner and 27 C (power-up, SETTLE and one pass, 52 us) took 697 s of CPU with the 2 ns step limit that the convert bench now uses, measured with /usr/bin/time on the deck that `signoff run` writes while nine such runs shared the 8 cores. With a 5 ns limit it took 583 s on a less loaded machine, but that limit stalled at the slow corner (design notes). Either is five or six times the 2 CPU minutes that the plan budgets. Before the converter benches set `xtrtol=7` the run took 21 CPU minutes.
 
 One run of the converter at the fast corner and 125 C with 100 mV, 2 ns droops on every clock edge took 781 s of CPU, run by hand with the convert deck and the droops switched on, because the supply bench is not built yet. It gave code 108 and fractional code 108.529, against code 108 and fractional code 107.757 without droops at the same corner, so the count did not move but the fractional code moved by 0.77 LSB. The spike_shift row is not judged until the supply bench exists.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 1699 s (28 minutes) of wall time on the 8-core machine. Its sign-off part took 1140 s for the rows and 540 s for the planted fault, which reruns one convert run. On a 2-core machine the same work would take about four times as long, so `ci_time` stays in signoff/pending.
+The whole of `.ci/run` on a clean clone with an empty HOME took 1699 s (28 minutes) of wall time on the 8-core machine. Its sign-off part took 1140 s for the rows and 540 s for the planted fault, which reruns one convert run. By that count a 2-core machine would need about four times as long, near the 120-minute limit of CI, so `ci_time` stays in signoff/pending.
