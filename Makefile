@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PDK_ROOT ?= /opt/pdk
 IMAGE := build/logic/gimslope_seq.vvp
 CORNERS := typical slow fast
-CONVERTER_BENCHES := convert supply
+CONVERTER_BENCHES := convert
 BLOCK_BENCHES := integrator_loop core_loop startup
 
 .PHONY: all rtl typ corners core model logic datasheet check tests smoke pending clean

@@ -113,4 +113,4 @@ One convert run at the typical corner and 27 C (power-up, SETTLE and one pass, 5
 
 One run of the converter at the fast corner and 125 C with 100 mV, 2 ns droops on every clock edge took 781 s of CPU, run by hand with the convert deck and the droops switched on, because the supply bench is not built yet. It gave code 108 and fractional code 108.529, against code 108 and fractional code 107.757 without droops at the same corner, so the count did not move but the fractional code moved by 0.77 LSB. The spike_shift row is not judged until the supply bench exists.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 1699 s (28 minutes) of wall time on the 8-core machine. Its sign-off part took 1140 s for the rows and 540 s for the planted fault, which reruns one convert run. By that count a 2-core machine would need about four times as long, near the 120-minute limit of CI, so `ci_time` stays in signoff/pending.
+The whole of `.ci/run` on a clean clone with an empty HOME took 2022 s (34 minutes) of wall time on the 8-core machine, against the 30 minutes that CI aims at. Its sign-off part took 1458 s for the rows and 538 s for the planted fault, which reruns one convert run after the rows. By that count a 2-core machine would need about four times as long, past the 120-minute limit of CI, so `ci_time` stays in signoff/pending.
