@@ -27,6 +27,9 @@ xmv vbe_gate vbe_gate vdd vdd sg13_hv_pmos w=7.5u l=20u ng=1 as=2.55p ad=2.55p p
 
 * switched cascodes and emitter switches, one set per unit
 * demK high makes unit K the Q1 device; cascode gates swing between vcas and vss
+* Sizes, the same for every unit: cascodes 10 um by 1 um stay in saturation at 1 uA with
+* a small VGS, gate switches are minimum because they only move a static gate, and the
+* 40 um emitter switches give about 36 ohm, a 0.06 % error on dVBE (7/8 Ron/R1).
 xmc1_0 x g1_0 c0 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmc2_0 ptat_gate g2_0 c0 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmg1p_0 vcas dem0 g1_0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -111,6 +114,7 @@ xme2_8 e8 dem8_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.
 * base-current compensation: the replica carries the core current, a follower supplies
 * its base, and that base current is read and injected twice into the base node (once
 * for Q1 and once for the eight Q2 units, each at an eighth of the current)
+* The replica's mirror and cascode match the core's; the readout PMOS are long 1:1 copies.
 xmrp rp ptat_gate vdd vdd sg13_hv_pmos w=7.5u l=20u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmrpc c_rep pcas rp vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmrf ibr c_rep b_rep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -130,10 +134,12 @@ xmbb nb nb vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xmboff vcas enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS cascode bias
+* long devices so that the bias tracks the core current at a fraction of it
 xmpcs pcas nb vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpcd pcas pcas vdd vdd sg13_hv_pmos w=0.7u l=40u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * bias outputs, a PTAT and a VBE share so that each is nearly flat
+* 4 PTAT units plus 1.2 VBE units give about 2 uA; cascodes at the core's density
 xmi1a pi1 ptat_gate vdd vdd sg13_hv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmi1b pi1v vbe_gate vdd vdd sg13_hv_pmos w=9u l=20u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xmi1c ibias_int pcas pi1 vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -157,6 +163,7 @@ xmkick x sub vdd vdd sg13_hv_pmos w=0.35u l=5u ng=1 as=0.119p ad=0.119p ps=1.38u
 xmkpc vss sub pcas vdd sg13_hv_pmos w=0.35u l=20u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 * disable
+* minimum switches, they only hold idle nodes at a rail
 xmoff1 ptat_gate enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmoff2 vbe_gate enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmoff3 pcas enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
