@@ -6,10 +6,13 @@ IVERILOG ?= iverilog
 PDK_ROOT ?= /opt/pdk
 IMAGE := build/logic/gimslope_seq.vvp
 CORNERS := typical slow fast
-CONVERTER_BENCHES := convert
-BLOCK_BENCHES := integrator_loop core_loop startup
+CONVERTER_BENCHES := convert supply
+BLOCK_BENCHES := integrator_loop core_loop startup core_spike
+MISMATCH_SAMPLES := 10
+B ?= core_loop
+C ?= typical
 
-.PHONY: all rtl typ corners core model logic datasheet check tests smoke pending clean
+.PHONY: all rtl typ bench corners crossed core model logic datasheet check tests smoke pending clean
 
 all: rtl
 
@@ -24,7 +27,12 @@ $(IMAGE): rtl/gimslope_seq.sv
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner typical
 
-# every transistor bench at every corner; results stay in build/corners
+# one bench at one corner, for example make bench B=startup C=slow
+bench: rtl
+	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C)
+
+# every transistor bench at every corner, then the mismatch run of the core
+# and steering; results stay in build/corners
 corners: rtl
 	@mkdir -p build/corners
 	@status=0; \
@@ -36,8 +44,16 @@ corners: rtl
 	    grep -E '^(row|$$bench )' build/corners/$$bench.$$corner.log || status=1; \
 	  done; \
 	done; \
-	echo "The mismatch run of the corners target is not built yet."; \
+	echo "== mismatch, $(MISMATCH_SAMPLES) fixed-seed samples at typical"; \
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner typical --samples $(MISMATCH_SAMPLES) \
+	  > build/corners/mismatch.typical.log 2>&1 || status=1; \
+	grep -E '^(row|mismatch )' build/corners/mismatch.typical.log || status=1; \
 	exit $$status
+
+# each block's shortest bench at crossings of process, supply, temperature
+# and passives that the locked corners leave out; not part of CI
+crossed: rtl
+	tclsh scripts/crossed_corners.tcl
 
 core:
 	@echo "make core: the layout of the bipolar core is not built yet (see signoff/pending)"; exit 1

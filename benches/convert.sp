@@ -1,13 +1,18 @@
 Gimslope convert bench: whole converter, one 128-cycle pass at pointer 0
+* run: make bench B=convert C=typical
 
 .include cells/gimslope_analog.spice
 .include benches/sequencer.spice
 .include benches/gimslope_converter.spice
 .include benches/converter_sources.spice
 
+vsupply vdd 0 pwl(0 0 1u {vdd})
+
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches.
+* of switched-off branches. reltol 5e-4 with a 5 ns step limit halved the
+* run, but stalled in the Q0 unit or on the clock buffer at four of the nine
+* corner points, so both stay at their safe values.
 .options method=trap rshunt=1e12
 
 .control
@@ -15,7 +20,8 @@ set num_threads=1
 * XSPICE parts make ngspice cut trtol to 1, which took 21 CPU minutes for one
 * pass. Every event here is locked to the clock source, whose edges are
 * breakpoints, so the normal trtol of 7 is kept. The step limit is 2 ns
-* because 5 ns stalled at the enable edge at the slow corner.
+* because longer steps stalled at the enable edge, in level shifter flips
+* during the supply ramp and at pointer steps.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -29,6 +35,9 @@ let strobe_end = time[length(time) - 1] + 150n
 delete all
 stop when time > strobe_end
 resume
+
+* run counts
+rusage all
 
 let vcap = v(xconverter.xanalog.vint) - v(xconverter.xanalog.sum)
 let idd = -vsupply#branch

@@ -1,12 +1,8 @@
 * Converter supplies, clock and control pins for the converter benches
 
-.param supply_run={vdd} spike_depth=0
-
-* Supplies rise in 1 us from zero, so the run starts from a real power-up
-* and not from an operating point of a half-biased circuit. Droops of 2 ns
-* sit on every clock edge when spike_depth is set.
-vsupply vdd_source 0 pwl(0 0 1u {supply_run})
-vspike vdd vdd_source pulse(0 {-spike_depth} 49.5n 0.5n 0.5n 1n 50n)
+* Each deck places its own vdd source (vsupply), rising in 1 us from zero, so
+* the run starts from a real power-up and not from an operating point of a
+* half-biased circuit. The logic supply rises with it.
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 
 * 10 MHz clock with 1 ns edges through its wiring resistance

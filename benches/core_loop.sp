@@ -1,12 +1,15 @@
 Gimslope core loop: phase margin of the PTAT core, broken at the driver output
+* run: make bench B=core_loop C=typical
 .include cells/core_bjt.spice
+.include cells/core_unit.spice
 .include cells/core_loop.spice
 .include cells/steering.spice
+.include cells/level_up.spice
 
 * supply
 vsup vdd 0 {vdd}
 
-* control pins: enabled, pointer at unit 0, I_P into sum, I_R into dump
+* control pins: enabled, pointer at unit 0 (dem lines at logic level), I_P into sum, I_R into dump
 * (DC levels for the operating point, each through its own series resistor)
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -20,47 +23,22 @@ vref_en ref_en_src 0 0
 rref_en ref_en_src ref_en 1k
 vref_en_b ref_en_b_src 0 {vdd}
 rref_en_b ref_en_b_src ref_en_b 1k
-vdem0 dem0_src 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vdem0 dem0_src 0 {vdd_logic}
 rdem0 dem0_src dem0 1k
-vdem0_b dem0_b_src 0 0
-rdem0_b dem0_b_src dem0_b 1k
-vdem1 dem1_src 0 0
-rdem1 dem1_src dem1 1k
-vdem1_b dem1_b_src 0 {vdd}
-rdem1_b dem1_b_src dem1_b 1k
-vdem2 dem2_src 0 0
-rdem2 dem2_src dem2 1k
-vdem2_b dem2_b_src 0 {vdd}
-rdem2_b dem2_b_src dem2_b 1k
-vdem3 dem3_src 0 0
-rdem3 dem3_src dem3 1k
-vdem3_b dem3_b_src 0 {vdd}
-rdem3_b dem3_b_src dem3_b 1k
-vdem4 dem4_src 0 0
-rdem4 dem4_src dem4 1k
-vdem4_b dem4_b_src 0 {vdd}
-rdem4_b dem4_b_src dem4_b 1k
-vdem5 dem5_src 0 0
-rdem5 dem5_src dem5 1k
-vdem5_b dem5_b_src 0 {vdd}
-rdem5_b dem5_b_src dem5_b 1k
-vdem6 dem6_src 0 0
-rdem6 dem6_src dem6 1k
-vdem6_b dem6_b_src 0 {vdd}
-rdem6_b dem6_b_src dem6_b 1k
-vdem7 dem7_src 0 0
-rdem7 dem7_src dem7 1k
-vdem7_b dem7_b_src 0 {vdd}
-rdem7_b dem7_b_src dem7_b 1k
-vdem8 dem8_src 0 0
-rdem8 dem8_src dem8 1k
-vdem8_b dem8_b_src 0 {vdd}
-rdem8_b dem8_b_src dem8_b 1k
+rdem1 dem1 0 1k
+rdem2 dem2 0 1k
+rdem3 dem3 0 1k
+rdem4 dem4 0 1k
+rdem5 dem5 0 1k
+rdem6 dem6 0 1k
+rdem7 dem7 0 1k
+rdem8 dem8 0 1k
 
 * circuit under test; the base net is split at the driver output for the loop probe
 xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base_bjt 0 c_rep b_rep_bjt core_bjt
 xloop vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base_drv ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
-+ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0_b dem1_b dem2_b dem3_b dem4_b dem5_b dem6_b dem7_b dem8_b c_rep b_rep core_loop
++ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 vdd_logic c_rep b_rep core_loop
 xsteer vdd 0 ptat_gate vbe_gate pcas sum int_en int_en_b ref_en ref_en_b en en_b steering
 
 * bias loads standing for the integrator and comparator inputs
@@ -81,9 +59,18 @@ iinjr 0 b_rep dc 0 ac 0
 
 * operating-point hints, so the solver finds the running state and not the all-off one
 .nodeset v(base_bjt)=0.66 v(base_drv)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.1} v(vbe_gate)={vdd-1.1}
-.nodeset v(pcas)={vdd-1.6} v(xloop.vcas)=1.6 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
-.nodeset v(c_rep)=1.1 v(b_rep)=0.66 v(b_rep_bjt)=0.66
-.nodeset v(c0)=0.9 v(c1)=0.9 v(c2)=0.9 v(c3)=0.9 v(c4)=0.9 v(c5)=0.9 v(c6)=0.9 v(c7)=0.9 v(c8)=0.9
+.nodeset v(pcas)={vdd-1.6} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
+.nodeset v(c_rep)=0.9 v(xloop.g_rep)=1.2 v(b_rep)=0.66 v(b_rep_bjt)=0.66
+.nodeset v(c0)=0.9 v(c1)=0.97 v(c2)=0.97 v(c3)=0.97 v(c4)=0.97 v(c5)=0.97 v(c6)=0.97 v(c7)=0.97 v(c8)=0.97
+.nodeset v(xloop.xunit0.g1)=1.7 v(xloop.xunit0.g2)=0
+.nodeset v(xloop.xunit1.g1)=0 v(xloop.xunit1.g2)=1.7
+.nodeset v(xloop.xunit2.g1)=0 v(xloop.xunit2.g2)=1.7
+.nodeset v(xloop.xunit3.g1)=0 v(xloop.xunit3.g2)=1.7
+.nodeset v(xloop.xunit4.g1)=0 v(xloop.xunit4.g2)=1.7
+.nodeset v(xloop.xunit5.g1)=0 v(xloop.xunit5.g2)=1.7
+.nodeset v(xloop.xunit6.g1)=0 v(xloop.xunit6.g2)=1.7
+.nodeset v(xloop.xunit7.g1)=0 v(xloop.xunit7.g2)=1.7
+.nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7
 .option itl1=2000 itl2=500
 
 .control

@@ -1,7 +1,10 @@
 Gimslope core start-up: supply ramp, enable cycle, pointer step and power-down
+* run: make bench B=startup C=slow
 .include cells/core_bjt.spice
+.include cells/core_unit.spice
 .include cells/core_loop.spice
 .include cells/steering.spice
+.include cells/level_up.spice
 
 * supply, 10 us ramps up and down, split to read each block's current
 vsup vdd 0 pwl(0 0 10u {vdd} 580u {vdd} 590u 0)
@@ -21,47 +24,25 @@ vref_en ref_en_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 
 rref_en ref_en_src ref_en 1k
 vref_en_b ref_en_b_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 580u {vdd} 590u 0)
 rref_en_b ref_en_b_src ref_en_b 1k
-vdem0 dem0_src 0 pwl(0u 0 10u {vdd} 450u {vdd} 450.001u 0 580u 0 590u 0)
+* pointer lines at logic level, as from the sequencer; unit 0 is Q1 until the pointer
+* step at 450 us, then unit 1
+vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic} 580u {vdd_logic} 590u 0)
+vdem0 dem0_src 0 pwl(0u 0 10u {vdd_logic} 450u {vdd_logic} 450.001u 0)
 rdem0 dem0_src dem0 1k
-vdem0_b dem0_b_src 0 pwl(0u 0 10u 0 450u 0 450.001u {vdd} 580u {vdd} 590u 0)
-rdem0_b dem0_b_src dem0_b 1k
-vdem1 dem1_src 0 pwl(0u 0 10u 0 450u 0 450.001u {vdd} 580u {vdd} 590u 0)
+vdem1 dem1_src 0 pwl(0u 0 450u 0 450.001u {vdd_logic} 580u {vdd_logic} 590u 0)
 rdem1 dem1_src dem1 1k
-vdem1_b dem1_b_src 0 pwl(0u 0 10u {vdd} 450u {vdd} 450.001u 0 580u 0 590u 0)
-rdem1_b dem1_b_src dem1_b 1k
-vdem2 dem2_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem2 dem2_src dem2 1k
-vdem2_b dem2_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem2_b dem2_b_src dem2_b 1k
-vdem3 dem3_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem3 dem3_src dem3 1k
-vdem3_b dem3_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem3_b dem3_b_src dem3_b 1k
-vdem4 dem4_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem4 dem4_src dem4 1k
-vdem4_b dem4_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem4_b dem4_b_src dem4_b 1k
-vdem5 dem5_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem5 dem5_src dem5 1k
-vdem5_b dem5_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem5_b dem5_b_src dem5_b 1k
-vdem6 dem6_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem6 dem6_src dem6 1k
-vdem6_b dem6_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem6_b dem6_b_src dem6_b 1k
-vdem7 dem7_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem7 dem7_src dem7 1k
-vdem7_b dem7_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem7_b dem7_b_src dem7_b 1k
-vdem8 dem8_src 0 pwl(0u 0 10u 0 580u 0 590u 0)
-rdem8 dem8_src dem8 1k
-vdem8_b dem8_b_src 0 pwl(0u 0 10u {vdd} 580u {vdd} 590u 0)
-rdem8_b dem8_b_src dem8_b 1k
+rdem2 dem2 0 1k
+rdem3 dem3 0 1k
+rdem4 dem4 0 1k
+rdem5 dem5 0 1k
+rdem6 dem6 0 1k
+rdem7 dem7 0 1k
+rdem8 dem8 0 1k
 
 * circuit under test
 xbjt c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base 0 c_rep b_rep core_bjt
 xloop vdd_core 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
-+ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0_b dem1_b dem2_b dem3_b dem4_b dem5_b dem6_b dem7_b dem8_b c_rep b_rep core_loop
++ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 vdd_logic c_rep b_rep core_loop
 xsteer vdd_steer 0 ptat_gate vbe_gate pcas sum int_en int_en_b ref_en ref_en_b en en_b steering
 
 * bias loads standing for the integrator and comparator inputs

@@ -1,6 +1,11 @@
 * core_loop: mirror loads, switched cascodes, loop driver, start-up and bias
-.subckt core_loop vdd vss c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base ptat_gate vbe_gate
-+ pcas ibias_int ibias_cmp en en_b dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 dem0_b dem1_b dem2_b dem3_b dem4_b dem5_b dem6_b dem7_b dem8_b c_rep b_rep
+.subckt core_loop vdd vss c0 c1 c2 c3 c4 c5 c6 c7 c8 e0 e1 e2 e3 e4 e5 e6 e7 e8 e_q2 base
++ ptat_gate vbe_gate pcas ibias_int ibias_cmp en en_b
++ dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 vdd_logic c_rep b_rep
+*.PININFO vdd:B vss:B c0:B c1:B c2:B c3:B c4:B c5:B c6:B c7:B c8:B e0:B e1:B e2:B e3:B e4:B
+*.PININFO e5:B e6:B e7:B e8:B e_q2:B base:O ptat_gate:O vbe_gate:O pcas:O ibias_int:O ibias_cmp:O
+*.PININFO en:I en_b:I dem0:I dem1:I dem2:I dem3:I dem4:I dem5:I dem6:I dem7:I dem8:I
+*.PININFO vdd_logic:B c_rep:B b_rep:O
 
 * enable lines, filtered to about 20 ns so that a 1 ns edge does not kick the idle core
 xren en enf vss rppd w=0.5u l=200u
@@ -25,104 +30,37 @@ xmp1c x pcas p1 vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd
 xmf vbe_gate x base vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmv vbe_gate vbe_gate vdd vdd sg13_hv_pmos w=7.5u l=20u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
-* switched cascodes and emitter switches, one set per unit
-* demK high makes unit K the Q1 device; cascode gates swing between vcas and vss
-* Sizes, the same for every unit: cascodes 10 um by 1 um stay in saturation at 1 uA with
-* a small VGS, gate switches are minimum because they only move a static gate, and the
-* 40 um emitter switches give about 36 ohm, a 0.06 % error on dVBE (7/8 Ron/R1).
-xmc1_0 x g1_0 c0 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_0 ptat_gate g2_0 c0 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_0 vcas dem0 g1_0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_0 g1_0 dem0_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_0 vcas dem0_b g2_0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_0 g2_0 dem0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_0 e0 dem0 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_0 e0 dem0_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_1 x g1_1 c1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_1 ptat_gate g2_1 c1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_1 vcas dem1 g1_1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_1 g1_1 dem1_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_1 vcas dem1_b g2_1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_1 g2_1 dem1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_1 e1 dem1 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_1 e1 dem1_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_2 x g1_2 c2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_2 ptat_gate g2_2 c2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_2 vcas dem2 g1_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_2 g1_2 dem2_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_2 vcas dem2_b g2_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_2 g2_2 dem2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_2 e2 dem2 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_2 e2 dem2_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_3 x g1_3 c3 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_3 ptat_gate g2_3 c3 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_3 vcas dem3 g1_3 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_3 g1_3 dem3_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_3 vcas dem3_b g2_3 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_3 g2_3 dem3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_3 e3 dem3 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_3 e3 dem3_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_4 x g1_4 c4 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_4 ptat_gate g2_4 c4 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_4 vcas dem4 g1_4 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_4 g1_4 dem4_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_4 vcas dem4_b g2_4 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_4 g2_4 dem4 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_4 e4 dem4 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_4 e4 dem4_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_5 x g1_5 c5 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_5 ptat_gate g2_5 c5 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_5 vcas dem5 g1_5 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_5 g1_5 dem5_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_5 vcas dem5_b g2_5 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_5 g2_5 dem5 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_5 e5 dem5 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_5 e5 dem5_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_6 x g1_6 c6 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_6 ptat_gate g2_6 c6 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_6 vcas dem6 g1_6 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_6 g1_6 dem6_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_6 vcas dem6_b g2_6 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_6 g2_6 dem6 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_6 e6 dem6 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_6 e6 dem6_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_7 x g1_7 c7 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_7 ptat_gate g2_7 c7 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_7 vcas dem7 g1_7 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_7 g1_7 dem7_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_7 vcas dem7_b g2_7 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_7 g2_7 dem7 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_7 e7 dem7 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_7 e7 dem7_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xmc1_8 x g1_8 c8 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmc2_8 ptat_gate g2_8 c8 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmg1p_8 vcas dem8 g1_8 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg1n_8 g1_8 dem8_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2p_8 vcas dem8_b g2_8 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2n_8 g2_8 dem8 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xme1_8 e8 dem8 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xme2_8 e8 dem8_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* switch sets, one per unit
+xunit0 x ptat_gate vcas c0 e0 e_q2 dem0 enf_b vdd vdd_logic vss core_unit
+xunit1 x ptat_gate vcas c1 e1 e_q2 dem1 enf_b vdd vdd_logic vss core_unit
+xunit2 x ptat_gate vcas c2 e2 e_q2 dem2 enf_b vdd vdd_logic vss core_unit
+xunit3 x ptat_gate vcas c3 e3 e_q2 dem3 enf_b vdd vdd_logic vss core_unit
+xunit4 x ptat_gate vcas c4 e4 e_q2 dem4 enf_b vdd vdd_logic vss core_unit
+xunit5 x ptat_gate vcas c5 e5 e_q2 dem5 enf_b vdd vdd_logic vss core_unit
+xunit6 x ptat_gate vcas c6 e6 e_q2 dem6 enf_b vdd vdd_logic vss core_unit
+xunit7 x ptat_gate vcas c7 e7 e_q2 dem7 enf_b vdd vdd_logic vss core_unit
+xunit8 x ptat_gate vcas c8 e8 e_q2 dem8 enf_b vdd vdd_logic vss core_unit
 
 * base-current compensation: the replica carries the core current, a follower supplies
 * its base, and that base current is read and injected twice into the base node (once
 * for Q1 and once for the eight Q2 units, each at an eighth of the current)
-* The replica's mirror and cascode match the core's; the readout PMOS are long 1:1 copies.
+* The replica's mirror and cascodes match the core's, so its collector sits near 0.9 V
+* like theirs; the follower gate above the NMOS cascode is the loop's high-impedance node.
+* The readout PMOS are long 1:1 copies.
 xmrp rp ptat_gate vdd vdd sg13_hv_pmos w=7.5u l=20u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmrpc c_rep pcas rp vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmrf ibr c_rep b_rep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrpc g_rep pcas rp vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xmrc g_rep vcas c_rep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The bypass keeps the replica loop bounded while vcas is low (power-up, disable): without it
+* the follower drives the replica base towards vdd. Long, so that at the 0.3 V it sees
+* in operation it leaks far below a nanoampere.
+xmrbyp g_rep g_rep c_rep vss sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrf ibr g_rep b_rep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmrd ibr ibr vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmri0 base ibr vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmri1 base ibr vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrep c_rep vss cap_cmim w=31.62u l=31.62u
-xmroff c_rep enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcrep g_rep vss cap_cmim w=31.62u l=31.62u
+xmroff g_rep enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmroffc c_rep enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmroff2 ibr enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascode gate bias: a replica cascode on a long NMOS diode puts the collectors near 0.9 V.
@@ -183,13 +121,5 @@ cwire_ptat ptat_gate vss 50f
 cwire_vbe vbe_gate vss 40f
 cwire_pcas pcas vss 40f
 cwire_vcas vcas vss 20f
-cwire_c0 c0 vss 5f
-cwire_c1 c1 vss 5f
-cwire_c2 c2 vss 5f
-cwire_c3 c3 vss 5f
-cwire_c4 c4 vss 5f
-cwire_c5 c5 vss 5f
-cwire_c6 c6 vss 5f
-cwire_c7 c7 vss 5f
-cwire_c8 c8 vss 5f
+cwire_c_rep c_rep vss 5f
 .ends core_loop

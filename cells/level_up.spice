@@ -14,12 +14,26 @@ XMdown_right right vdd_logic in vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 XMup_left left right vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMup_right right left vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output inverters
-* sized for 0.2 pF of switch gates in a few ns
-XMout_n out left vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMout_p out left vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMout_b_n out_b right vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMout_b_p out_b right vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* power-up preset
+* Left starts high and right low, so every line comes up in its 'in low' state while
+* vdd_logic is still too low for the pull-downs. Without it the latches powered up at
+* random and snapped late, and the emitters and collectors of the core floated.
+XCup_left left vdd cap_cmim w=4u l=4u
+XCup_right right vss cap_cmim w=4u l=4u
+
+* output NOR gates
+* Each output rises only after the other has fallen, so a switch pair driven by out and
+* out_b always breaks before it makes. With plain inverters the rising output led by a
+* few ns, and a pointer step shorted R1 through one unit's two emitter switches.
+* Series PMOS twice as wide as the old inverter's, for 0.2 pF of switch gates in a few ns.
+XMout_p1 out_mid left vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout_p2 out out_b out_mid vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout_n1 out left vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMout_n2 out out_b vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMout_b_p1 out_b_mid right vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout_b_p2 out_b out out_b_mid vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMout_b_n1 out_b right vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMout_b_n2 out_b out vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads
 Cwire_left left vss 2f

@@ -174,3 +174,140 @@ Converter stalls at the slow corner
    Runs: ``signoff sim signoff/gimslope.toml convert --corner slow`` before,
    and the nine convert decks by hand with the 2 ns limit, then ``signoff
    run`` in ``.ci/run``.
+
+Supply droops and power-up
+--------------------------
+
+Droops reach the core through the select lines
+   Symptom: with 100 mV, 2 ns droops on vdd every 50 ns, I_P / I_R of the
+   core and steering rose 2.04 % and the voltage across R1 3.06 % at the
+   typical corner and 27 C (I_P +3.3 %, I_R +1.3 %). Cause: the select lines
+   came from level shifters on vdd, so a high line carried every droop. The
+   gate charge of the 40 um emitter switches kicks the Q2 emitters on each
+   edge, and the junctions rectify the kicks, while the Q1 emitter sits on a
+   36 Ohm switch to vss and sees almost nothing.
+   Attempt 1: an RC filter on every select line inside the unit. A 30 ns
+   filter left +0.064 % on I_P / I_R and a 60 ns one +0.054 %. But the slow
+   edges made the two switches of each pair conduct together during a pointer
+   step, shorting vcas to vss through the cascode gate switches and R1
+   through the emitter switches, and the mean I_P over the INTEGRATE after
+   ROTATE was 1.3 % low (rotate_error_pct). A diode across each filter
+   resistor, so that every pair broke before it made, still left +0.18 %,
+   because the Q1 branch was then without a unit for tens of ns.
+   Attempt 2: sharp lines, with the nine select shifters on one filtered copy
+   of vdd (10 kOhm into 5 pF). Droops: +0.053 %. But a pointer step sagged
+   that rail, and the sag reached the emitter switches of the seven units
+   that stay put.
+   Fix: every unit has its own select shifter on its own filtered copy of vdd
+   (about 100 kOhm into 0.5 pF, inside core_unit), so a pointer step only
+   sags the rails of the two units that switch. I_P / I_R now moves +0.046 %
+   under droops and the voltage across R1 +0.040 %. What is left did not
+   change from the 60 ns line filter on, so it does not come through the
+   select lines. Runs: benches/core_spike.sp and benches/startup.sp by hand
+   at the typical corner and 27 C for each version.
+
+Level shifters made before they broke
+   Symptom: once the startup bench drove the pointer through real level
+   shifters instead of ideal complementary sources, rotate_error_pct rose
+   from 0.020 % to 0.61 % at the typical corner and 27 C with the shifters on
+   vdd. Cause: in level_up the output whose latch node is pulled down moves
+   first, so the rising output always led the falling one by a few ns. During
+   that time one unit had both emitter switches on, which shorted R1, and the
+   Q2 current spike pulled ptat_gate and the bias lines far off; they took
+   microseconds to recover. The old startup bench, with ideal sources, could
+   not show it, and the converter had it at every pointer step. Fix: the
+   output inverters of level_up became a cross-coupled pair of NOR gates, so
+   an output rises only after the other has fallen. rotate_error_pct is now
+   0.025 % with the shifters on vdd, 0.038 % at typical and 27 C and 0.100 %
+   at slow and -40 C with each unit's own filtered rail. Runs: the startup
+   deck by hand with each level_up, then ``signoff sim signoff/gimslope.toml
+   startup`` at each corner.
+
+Base-current replica without a cascode
+   Symptom: the replica's VCE reached 1.476 V at the slow corner and -40 C,
+   against 1.5 V. Fix: an NMOS cascode with its gate on vcas, like the
+   cascodes of the nine units, puts the replica collector at 0.9 V. The
+   follower gate above the cascode is now the replica loop's high-impedance
+   node and carries its compensation capacitor. Run: ``signoff sim
+   signoff/gimslope.toml startup --corner slow``.
+
+Replica cascode lost the operating point
+   Symptom: with the replica cascode in place, the operating point of the
+   core_loop bench failed at the slow corner and -40 C (gmin and source
+   stepping, then the transient operating point, with NaN on every node), and
+   at the typical corner once the select filters were added. Cause: while
+   vcas is low the cascode is off, nothing limits the follower gate, and the
+   follower drives the replica base towards vdd, where the junction overflows.
+   This also happens in Newton iterations on the way to the solution. More
+   nodesets helped at one corner and not at another. Fix: a long NMOS diode
+   from the follower gate to the replica collector bypasses the cascode when
+   it is off. It sees about 0.3 V in operation and leaks far below 1 nA. The
+   operating point then converged at all three corners and temperatures. Runs:
+   the core_loop deck by hand at slow and -40 C with and without the bypass,
+   then ``signoff sim signoff/gimslope.toml core_loop`` at each corner.
+
+Power-up with droops from time zero
+   Symptom: the convert deck with droops from time zero stopped with
+   "timestep too small" at 0.5 us on node c0 (typical, 27 C). A quiet
+   converter run at 3.0 V stopped the same way at 0.484 us, with and without
+   the droop source. The core and steering alone, with level shifters and
+   droops from time zero through a 1 us ramp, stopped at 0.53 us in the Q0
+   unit. Cause: below about 0.5 V of vdd_logic the pull-downs of level_up
+   cannot set its latch, so every shifter powered up at random and snapped
+   late, leaving the collectors and the emitters of the unselected units
+   floating on junction leakage.
+   Attempt 1: a clamp on each collector to vss while disabled, since both
+   cascodes are off then. It did not help at power-up, because its gate (the
+   filtered en_b) comes from the bias_en shifter, which had not resolved by
+   0.53 us. The clamps stay, because they hold the collectors while the core
+   is disabled.
+   Attempt 2: a power-up preset in level_up, a 24 fF capacitor from one latch
+   node to vdd and one from the other to vss, so that every line comes up in
+   its input-low state while vdd_logic is still too low for the pull-downs.
+   The block run and the quiet 3.0 V converter run then passed the ramp. The
+   block run next stopped at the enable edge (10.1 us, "trouble with node
+   en_b") while the nine select shifters shared one filtered rail; with the
+   NOR outputs of level_up and a rail for each unit it completed 20 us of
+   droops from time zero, and so did the supply bench's spiked converter
+   runs. Runs: the core_spike deck with droops from zero and a 1 us ramp, by
+   hand at the typical corner and 27 C, before and after each attempt, and
+   ``signoff sim signoff/gimslope.toml supply`` at typical 27 C and slow
+   -40 C.
+
+Supply bench
+------------
+
+Pass after ROTATE started from an unsettled core
+   Symptom: in a quiet converter run with two passes, the fractional code of
+   pass 2 differed from pass 1 by +0.18 LSB with the first landed cells,
+   -1.42 LSB with the select lines RC-filtered and +0.48 LSB with one
+   filtered rail for all select shifters (typical, 27 C), and by +0.55 LSB at
+   slow and -40 C. The capacitor slope at the start of pass 2 was 1 to 10 %
+   off and settled over 5 to 8 us, longer than ROTATE. Cause: the level
+   shifters made before they broke (see above), and the shared rail sagged.
+   Fix: NOR outputs in level_up and a select rail for each unit. The same
+   check now gives +0.038 LSB. Because the supply bench compares the spiked
+   pass 1 with the quiet pass 2 of the same run, this is the bias that its
+   spike figure carries. Runs: ``tclsh scripts/supply_bench.tcl --pairing``
+   as a command bench at typical 27 C and slow -40 C, for each version of
+   the cells.
+
+Kit buffers missing from a command bench's netlist
+   Symptom: a command bench's ``$SIGNOFF_NETLIST`` lacked sg13g2_buf_1, and
+   was empty with no ``cell`` key. Listing core_unit beside core_loop gave
+   "redefinition of .subckt core_unit". Cause: the netlist holds the listed
+   cells and the library cells they instantiate, but no kit cells. Fix: the
+   supply bench lists the six cells that gimslope_analog instantiates and
+   includes the kit's standard-cell netlist itself. Run: trial command
+   benches at the typical corner.
+
+Time reversal reported by the co-simulation
+   Symptom: the spiked converter run at slow and -40 C printed "Error: time
+   reversal (3.0850777e-05->3.085077496e-05) in Icarus Shim VPI!" twice and
+   the supply bench failed it. Cause: ngspice rejected a step 2.8 ps after
+   the sequencer had been advanced, at a clock edge that falls on the edge of
+   a droop, and the shim reports any step back larger than one tick of the
+   sequencer's time precision (1 ps). The sequencer cannot step back, but it
+   acts on clock edges 100 ns apart, so a few ps make no difference. Fix: the
+   sequencer's time precision is 10 ps. Run: ``signoff sim
+   signoff/gimslope.toml supply --corner slow --at temp=-40``.

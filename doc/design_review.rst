@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only
 the specification and the plan. Each finding below came with a failing case
 worked through by hand, and the plan was changed before design work began. A
-second reading of the plan added findings 13 to 15. No limit was eased for any
+second reading of the plan added findings 13 to 15. Findings R1 to R7 came from
+a reading of the first landed converter, its benches and waveforms, together
+with converter and block runs at the three corners. No limit was eased for any
 of them.
 
 The last column names the bench or row that shows the case. Where that bench
@@ -137,3 +139,49 @@ given.
      - The pointer returns to unit 0 in the ROTATE before every 4096-cycle
        code.
      - sequencer RTL; ``logic_bench`` (pending)
+   * - R1
+     - serious
+     - 100 mV, 2 ns droops at every clock edge raised I_P / I_R by 1.9 % at
+       typical and 27 C and by 3.6 % at slow and -40 C (code 61 to 63). The
+       select lines carried the droops into the emitter switches of the core.
+     - Each unit has its own select level shifter on its own filtered copy of
+       vdd. Block runs: +2.04 % before, +0.046 % after (typical, 27 C).
+     - ``spike_shift`` (supply bench); benches/core_spike.sp; design notes
+   * - R2
+     - serious
+     - One quiet converter run cost 61 k time points and 209 k iterations, and
+       the supply bench adds about twenty more runs.
+     - Fewer time points per clock edge and a shorter run; the counts are
+       printed by every converter run.
+     - run counts and CI time in the README
+   * - R3
+     - moderate
+     - The base-current replica's VCE reached 1.476 V at slow and -40 C.
+     - An NMOS cascode on vcas for the replica, with a long bypass diode that
+       keeps its loop bounded while vcas is low. Highest VCE of any npn13G2
+       is now 1.19 V.
+     - ``vce_max`` (startup bench)
+   * - R4
+     - minor
+     - The integrator loop bench drove sum from an ideal source with 0.5 pF.
+     - The bench drives sum from the steering block, biased by the core.
+     - ``integrator_phase_margin`` (integrator_loop bench)
+   * - R5
+     - minor
+     - error stays high until enable falls, even after good codes follow.
+     - Kept as a sticky flag, and stated in the README's pin table.
+     - README pin table; ``logic_bench`` (pending)
+   * - R6
+     - minor
+     - level_up at ss, -40 C, 3.6 V and 1.08 V logic has little pull-down
+       overdrive against its cross-coupled loads.
+     - Run alone with its real load among the crossed corners, in both
+       directions.
+     - crossed-corner table in the design notes; ``supply_shift``
+   * - R7
+     - moderate
+     - Droops from time zero stopped the convert deck at 0.5 us on c0.
+     - A power-up preset in level_up, so that every control line is defined
+       before vdd_logic can set the latches, and clamps on the collectors
+       while disabled.
+     - supply bench, whose spiked run has droops from time zero; design notes

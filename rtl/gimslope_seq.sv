@@ -1,4 +1,6 @@
-`timescale 1ns/1ps
+// 10 ps precision: ngspice can step back a few ps after the co-simulated sequencer
+// has advanced, and the shim reports any step back of more than one tick.
+`timescale 1ns/10ps
 
 // Dual-slope sequencer of Gimslope. After SETTLE and ARM, ZERO brings the
 // integrator onto the comparator threshold, and every pass then integrates

@@ -2,7 +2,7 @@
 
 namespace eval dualslope {
     namespace export read_table column edges intervals line_fit value_at \
-        mean_between read_pass pass_figures
+        mean_between read_pass pass_figures shift
 }
 
 # Table with one time column and a header of vector names, as written by
@@ -171,14 +171,19 @@ proc dualslope::mean_between {times values from to} {
 }
 
 # One completed pass: the DEINTEGRATE interval that ends just before the
-# first valid strobe, and the INTEGRATE interval that ends where it starts.
-proc dualslope::read_pass {table {cycles 128}} {
+# given valid strobe (the first by default), the INTEGRATE interval that ends
+# where it starts, and the deintegrating interval before them, which is ZERO
+# for the first pass and the previous pass's DEINTEGRATE after that.
+proc dualslope::read_pass {table {cycles 128} {strobe_number 1}} {
     set times [column $table time]
     set capacitor [column $table vcap]
     set integrate_enable [column $table int_en]
     set reference_enable [column $table ref_en]
     set valid [column $table valid]
 
+    if {![string is integer -strict $strobe_number] || $strobe_number < 1} {
+        error "no valid strobe numbered '$strobe_number'"
+    }
     set high 0.0
     foreach value $valid { set high [expr {max($high, $value)}] }
     if {$high <= 0.0} {
@@ -190,13 +195,20 @@ proc dualslope::read_pass {table {cycles 128}} {
     if {[llength $strobes] == 0} {
         error "valid never rises"
     }
-    set strobe [lindex $strobes 0]
+    if {[llength $strobes] < $strobe_number} {
+        error "valid rises [llength $strobes] times, not $strobe_number"
+    }
+    set strobe [lindex $strobes [expr {$strobe_number - 1}]]
+    set previous_strobe {}
+    if {$strobe_number > 1} {
+        set previous_strobe [lindex $strobes [expr {$strobe_number - 2}]]
+    }
 
     set deintegrate {}
-    set zero {}
+    set before {}
     foreach interval [intervals $times $reference_enable $threshold] {
         if {[lindex $interval 1] <= $strobe + 2e-9} {
-            set zero $deintegrate
+            set before $deintegrate
             set deintegrate $interval
         }
     }
@@ -206,13 +218,21 @@ proc dualslope::read_pass {table {cycles 128}} {
             set integrate $interval
         }
     }
-    if {$deintegrate eq "" || $integrate eq "" || $zero eq ""} {
-        error "no complete ZERO, INTEGRATE and DEINTEGRATE before the first valid"
+    if {$deintegrate eq "" || $integrate eq "" || $before eq ""} {
+        error "no complete ZERO, INTEGRATE and DEINTEGRATE before valid strobe $strobe_number"
     }
     lassign $integrate integrate_start integrate_end
     lassign $deintegrate deintegrate_start deintegrate_end
+    set start_edge [lindex $before 1]
     if {abs($deintegrate_start - $integrate_end) > 5e-9} {
         error "DEINTEGRATE does not follow INTEGRATE"
+    }
+    if {$previous_strobe eq ""} {
+        if {abs($integrate_start - $start_edge) > 5e-9} {
+            error "INTEGRATE does not follow ZERO"
+        }
+    } elseif {$start_edge > $previous_strobe + 2e-9 || $integrate_start < $previous_strobe} {
+        error "pass $strobe_number does not follow the DEINTEGRATE of pass [expr {$strobe_number - 1}]"
     }
     set period [expr {($integrate_end - $integrate_start) / double($cycles)}]
 
@@ -231,7 +251,7 @@ proc dualslope::read_pass {table {cycles 128}} {
     }
 
     return [dict create times $times capacitor $capacitor period $period code $code \
-        cycles $cycles zero [lindex $zero 0] \
+        cycles $cycles strobe $strobe start_edge $start_edge \
         integrate_start $integrate_start integrate_end $integrate_end \
         deintegrate_start $deintegrate_start deintegrate_end $deintegrate_end]
 }
@@ -242,7 +262,10 @@ proc dualslope::read_pass {table {cycles 128}} {
 # steps. Taking sum out matters because the virtual ground follows vint by
 # the OTA's finite gain. The fractional code corrects the count by the start
 # and end residues, each read 5 ns before the edge that ends a deintegrating
-# phase, so both readings see the same settled state.
+# phase, so both readings see the same settled state. After the first pass
+# the start residue is therefore the previous pass's end residue, read before
+# ROTATE, and whatever ROTATE does to the held capacitor counts in the new
+# pass, as it does in a long-mode sum.
 proc dualslope::pass_figures {pass} {
     dict with pass {}
     set guard_integrate [expr {0.1 * ($integrate_end - $integrate_start)}]
@@ -259,7 +282,7 @@ proc dualslope::pass_figures {pass} {
     }
     set ratio [expr {-$slope_integrate / $slope_deintegrate}]
 
-    set start_level [value_at $times $capacitor [expr {$integrate_start - 5e-9}]]
+    set start_level [value_at $times $capacitor [expr {$start_edge - 5e-9}]]
     set end_level [value_at $times $capacitor [expr {$deintegrate_end - 5e-9}]]
     set lsb [expr {$slope_deintegrate * $period}]
     set fractional [expr {$code - ($end_level - $start_level) / $lsb}]
@@ -269,6 +292,20 @@ proc dualslope::pass_figures {pass} {
         code_error_lsb [expr {$code - $ideal}] fractional_code $fractional \
         fractional_error_lsb [expr {$fractional - $ideal}] \
         lsb_mv [expr {1e3 * $lsb}] clock_ns [expr {1e9 * $period}]]
+}
+
+# Shift of one pass against another, in LSB: fractional and whole codes
+proc dualslope::shift {figures reference} {
+    foreach name {code fractional_code} {
+        foreach source [list $figures $reference] {
+            if {![dict exists $source $name]} {
+                error "pass figures have no $name"
+            }
+        }
+    }
+    return [dict create \
+        fractional [expr {[dict get $figures fractional_code] - [dict get $reference fractional_code]}] \
+        code [expr {[dict get $figures code] - [dict get $reference code]}]]
 }
 
 # Mean supply current over the pass, in uA

@@ -5,42 +5,61 @@ namespace import ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] .. scripts dualslope.tcl]
 
-# Ideal pass on a 100 ns clock: ARM 16 cycles, ZERO and DEINTEGRATE until
+# Ideal run on a 100 ns clock: ARM 16 cycles, ZERO and DEINTEGRATE until
 # the comparator is seen high two cycles after vint crosses zero,
-# INTEGRATE 128 cycles. Slopes in V/s; vint starts at the threshold.
-proc synthetic_pass {integrate_slope deintegrate_slope {swap 0}} {
+# INTEGRATE 128 cycles, and ROTATE 32 cycles before each further pass. Each
+# pass is {integrate_slope deintegrate_slope rotate_drift}, slopes in V/s
+# and the drift in V over ROTATE; ARM and ZERO take the first pass's slopes.
+# vint starts at the threshold.
+proc synthetic_run {passes {swap 0}} {
     set period 100e-9
     set logic 1.2
     set phases {}
+    set codes {}
+    set ends {}
     set level 0.0
     set cycle 0
 
-    foreach phase {arm zero integrate deintegrate} {
+    set sequence {}
+    lassign [lindex $passes 0] integrate_slope deintegrate_slope
+    lappend sequence [list arm 16 $integrate_slope] [list zero 0 $deintegrate_slope]
+    set number 0
+    foreach pass $passes {
+        lassign $pass integrate_slope deintegrate_slope rotate_drift
+        if {$number > 0} {
+            lappend sequence [list rotate 32 [expr {$rotate_drift / (32 * $period)}]]
+        }
+        lappend sequence [list integrate 128 $integrate_slope] \
+            [list deintegrate 0 $deintegrate_slope]
+        incr number
+    }
+
+    foreach step $sequence {
+        lassign $step phase count slope
         set start $cycle
-        switch $phase {
-            arm - integrate {
-                set count [expr {$phase eq "arm" ? 16 : 128}]
-                set level [expr {$level + $integrate_slope * $count * $period}]
-                incr cycle $count
-            }
-            zero - deintegrate {
-                set seen -1
-                set count 0
-                while {$seen != 0} {
-                    set level [expr {$level + $deintegrate_slope * $period}]
-                    incr cycle
-                    incr count
-                    if {$seen < 0 && $level > 0} {
-                        set seen 2
-                    } elseif {$seen > 0} {
-                        incr seen -1
-                    }
+        if {$phase in {zero deintegrate}} {
+            set seen -1
+            set count 0
+            while {$seen != 0} {
+                set level [expr {$level + $slope * $period}]
+                incr cycle
+                incr count
+                if {$seen < 0 && $level > 0} {
+                    set seen 2
+                } elseif {$seen > 0} {
+                    incr seen -1
                 }
             }
+        } else {
+            set level [expr {$level + $slope * $count * $period}]
+            incr cycle $count
         }
-        lappend phases [list $phase $start $cycle $count]
+        lappend phases [list $phase $start $cycle $slope]
+        if {$phase eq "deintegrate"} {
+            lappend codes $count
+            lappend ends $cycle
+        }
     }
-    set code [lindex $phases end end]
 
     # samples every 10 ns, with the logic edges 1 ns long
     set end_cycle [expr {$cycle + 4}]
@@ -58,20 +77,26 @@ proc synthetic_pass {integrate_slope deintegrate_slope {swap 0}} {
         set integrate 0.0
         set reference 0.0
         foreach phase $phases {
-            lassign $phase name first last
+            lassign $phase name first last slope
             set inside [expr {min(max($position - $first, 0.0), $last - $first)}]
-            set slope [expr {$name in {arm integrate} ? $integrate_slope : $deintegrate_slope}]
             set vint [expr {$vint + $slope * $inside * $period}]
             set ramp [expr {min(max(($position - $first) * 100.0, 0.0), 1.0) \
                 - min(max(($position - $last) * 100.0, 0.0), 1.0)}]
             if {$name in {arm integrate}} {
                 set integrate [expr {$integrate + $logic * $ramp}]
-            } else {
+            } elseif {$name in {zero deintegrate}} {
                 set reference [expr {$reference + $logic * $ramp}]
             }
         }
-        set valid_ramp [expr {min(max(($position - $cycle) * 100.0, 0.0), 1.0) \
-            - min(max(($position - $cycle - 1) * 100.0, 0.0), 1.0)}]
+        set valid_ramp 0.0
+        set code 0
+        foreach end $ends pass_code $codes {
+            set valid_ramp [expr {$valid_ramp + min(max(($position - $end) * 100.0, 0.0), 1.0) \
+                - min(max(($position - $end - 1) * 100.0, 0.0), 1.0)}]
+            if {$position >= $end} {
+                set code $pass_code
+            }
+        }
         if {$swap} {
             lassign [list $reference $integrate] integrate reference
         }
@@ -83,10 +108,24 @@ proc synthetic_pass {integrate_slope deintegrate_slope {swap 0}} {
         dict lappend table idd [expr {$position < 200 ? 40e-6 : 60e-6}]
         for {set bit 0} {$bit < 13} {incr bit} {
             set high [expr {($code >> $bit) & 1}]
-            dict lappend table code$bit [expr {$high && $position >= $cycle ? $logic : 0.0}]
+            dict lappend table code$bit [expr {$high ? $logic : 0.0}]
         }
     }
-    return [list $table $code]
+    return [list $table $codes]
+}
+
+proc synthetic_pass {integrate_slope deintegrate_slope {swap 0}} {
+    lassign [synthetic_run [list [list $integrate_slope $deintegrate_slope 0.0]] $swap] table codes
+    return [list $table [lindex $codes 0]]
+}
+
+# Figures of every pass of a synthetic run, in order
+proc run_figures {table count} {
+    set result {}
+    for {set number 1} {$number <= $count} {incr number} {
+        lappend result [dualslope::pass_figures [dualslope::read_pass $table 128 $number]]
+    }
+    return $result
 }
 
 proc write_table {table path} {
@@ -141,6 +180,88 @@ test inverted-slope {an integrator that rises during INTEGRATE is refused} -body
     dict set table vcap $inverted
     dualslope::pass_figures [dualslope::read_pass $table]
 } -returnCodes error -result {the capacitor voltage does not fall during INTEGRATE}
+
+# Two passes at ratios 0.63 and 0.60 on the same reference slope, one LSB
+# being 7.937 mV. ROTATE moves the held capacitor by a quarter LSB, which
+# must count in the second pass only.
+set reference_slope [expr {50e3 / 0.63}]
+set lsb [expr {$reference_slope * 100e-9}]
+
+test second-pass {each pass of a two-pass run gets its own answer} -body {
+    lassign [synthetic_run [list \
+        [list -50e3 $reference_slope 0.0] \
+        [list [expr {-0.60 * $reference_slope}] $reference_slope [expr {0.25 * $lsb}]]]] \
+        table codes
+    lassign [run_figures $table 2] first second
+    list [format %.5f [dict get $first current_ratio]] \
+        [format %.3f [dict get $first fractional_code]] \
+        [format %.5f [dict get $second current_ratio]] \
+        [format %.3f [dict get $second fractional_code]] \
+        [expr {[dict get $first code] == [lindex $codes 0]}] \
+        [expr {[dict get $second code] == [lindex $codes 1]}]
+} -result {0.63000 80.640 0.60000 76.550 1 1}
+
+test second-pass-reversed {the same with the ratios in the other order} -body {
+    lassign [synthetic_run [list \
+        [list [expr {-0.60 * $reference_slope}] $reference_slope 0.0] \
+        [list -50e3 $reference_slope [expr {-0.25 * $lsb}]]]] \
+        table codes
+    lassign [run_figures $table 2] first second
+    list [format %.3f [dict get $first fractional_code]] \
+        [format %.3f [dict get $second fractional_code]] \
+        [expr {[dict get $second code] == [lindex $codes 1]}]
+} -result {76.800 80.890 1}
+
+test first-pass-default {the first strobe is read unless told otherwise} -body {
+    lassign [synthetic_run [list \
+        [list -50e3 $reference_slope 0.0] \
+        [list [expr {-0.60 * $reference_slope}] $reference_slope 0.0]]] \
+        table codes
+    set figures [dualslope::pass_figures [dualslope::read_pass $table]]
+    list [format %.3f [dict get $figures fractional_code]] [dict get $figures code]
+} -result {80.640 80}
+
+test shift-both-orders {the shift is the first pass minus the reference, in either order} -body {
+    lassign [synthetic_run [list \
+        [list -50e3 $reference_slope 0.0] \
+        [list [expr {-0.60 * $reference_slope}] $reference_slope [expr {0.25 * $lsb}]]]] \
+        table codes
+    lassign [run_figures $table 2] first second
+    set forward [dualslope::shift $first $second]
+    set backward [dualslope::shift $second $first]
+    list [format %.3f [dict get $forward fractional]] [dict get $forward code] \
+        [format %.3f [dict get $backward fractional]] [dict get $backward code]
+} -result {4.090 3 -4.090 -3}
+
+test shift-missing {a shift without a fractional code fails} -body {
+    dualslope::shift [dict create code 80] [dict create code 79 fractional_code 79.2]
+} -returnCodes error -result {pass figures have no fractional_code}
+
+test second-pass-missing {asking for a pass that never ended fails} -body {
+    lassign [synthetic_pass -50e3 80e3] table code
+    dualslope::read_pass $table 128 2
+} -returnCodes error -result {valid rises 1 times, not 2}
+
+test strobe-number-garbled {a strobe number that is no count fails} -body {
+    lassign [synthetic_pass -50e3 80e3] table code
+    list [catch {dualslope::read_pass $table 128 0} zero] $zero \
+        [catch {dualslope::read_pass $table 128 two} word] $word
+} -result {1 {no valid strobe numbered '0'} 1 {no valid strobe numbered 'two'}}
+
+test rotate-garbled {a reference enable left on through ROTATE fails} -body {
+    lassign [synthetic_run [list \
+        [list -50e3 $reference_slope 0.0] \
+        [list [expr {-0.60 * $reference_slope}] $reference_slope 0.0]]] \
+        table codes
+    set times [dict get $table time]
+    set integrate_start [lindex [dualslope::intervals $times [dict get $table int_en] 0.6] end 0]
+    set stuck {}
+    foreach time $times value [dict get $table ref_en] {
+        lappend stuck [expr {$time > $integrate_start - 2e-6 && $time < $integrate_start ? 1.2 : $value}]
+    }
+    dict set table ref_en $stuck
+    dualslope::read_pass $table 128 2
+} -returnCodes error -result {pass 2 does not follow the DEINTEGRATE of pass 1}
 
 test supply-mean {mean supply current over the pass} -body {
     lassign [synthetic_pass -50e3 [expr {50e3 / 0.63}]] table code
