@@ -274,6 +274,43 @@ Power-up with droops from time zero
    ``signoff sim signoff/gimslope.toml supply`` at typical 27 C and slow
    -40 C.
 
+Faster solver settings stalled with the new core
+   Symptom: one quiet converter run at the typical corner and 27 C took 52.5 k
+   time points (45.3 k accepted, 7.2 k rejected) and 193 k Newton
+   iterations. The clock's kit buffer sets that cost: driven alone it took
+   31.5 points and 135 iterations per edge, and its unloaded output rings
+   under trap. Attempt: reltol 5e-4, a 5 ns step limit and a zero-amplitude
+   pulse that places a breakpoint every 5 ns from 0.3 to 1 us brought the run
+   to 24.2 k points (23.0 k accepted, 1.2 k rejected) and 79 k iterations,
+   with the codes within 0.003 LSB of the 2 ns runs. With the final core the
+   same settings stopped with "timestep too small" at four of the nine corner
+   points (in the Q0 unit at 0.52, 29 and 55 us, and on the clock buffer
+   output at 0.61 us), and the supply bench's quiet runs at 3.6 V (slow,
+   125 C) and 3.0 V (typical, -40 C) stopped the same way. The converter
+   decks therefore keep reltol 1e-4 and the 2 ns step limit. Runs: the
+   convert deck by hand at typical 27 C with each change, and ``signoff run
+   signoff/gimslope.toml`` with each setting, the second in ``.ci/run``.
+
+Floating nodes at the enable edge
+   Symptom: "timestep too small" 10 to 25 ns after bias_en rises with a step
+   limit above 2 ns, and with the 5 ns deck during the supply ramp at
+   125 C; the node the solver named changed from run to run (cmp, c0, en_b,
+   Q0, the replica). Cause: two nodes have no path to a supply while the
+   converter is disabled: out_mid between the two PMOS of the comparator's
+   output NOR, and tr1 between the two 80 um trickle PMOS of the start-up.
+   The ramp pushes them above their wells (out_mid to 1.30 to 1.95 V on a
+   1.08 to 1.32 V logic supply, tr1 to 3.4 to 4.1 V), and the enable edge
+   releases both at once. 1 GOhm on every node, or on the comparator's nodes
+   alone, removed the stall. Fix, found but not yet in the cells: a minimum
+   PMOS from out_mid to vdd_logic with its gate on en, and one from tr1 to
+   vdd with its gate on enf. With both, all nine corner points passed the
+   enable edge at 5, 10 and 20 ns step limits, and the fast deck above ran
+   at typical (-40, 27, 125 C), slow (-40, 125 C) and fast 125 C. It also
+   explains the old reltol 1e-3 stall at 0.54 us, where tr1 had gone to
+   -6.9 V. It stays open in signoff/pending until the supply bench has run
+   on it at every point. Runs: convert decks by hand to 2.6 us at the nine
+   corner points with each step limit.
+
 Supply bench
 ------------
 
@@ -311,3 +348,15 @@ Time reversal reported by the co-simulation
    acts on clock edges 100 ns apart, so a few ps make no difference. Fix: the
    sequencer's time precision is 10 ps. Run: ``signoff sim
    signoff/gimslope.toml supply --corner slow --at temp=-40``.
+
+Benches ended at their time limits in CI
+   Symptom: in the first ``.ci/run`` with the supply bench, on a clean clone,
+   the convert run at the fast corner and 125 C and five of the nine supply
+   points (typical at every temperature, slow at -40 and 27 C) were ended at
+   their limits of 45 and 40 minutes, with no figure. Cause: the supply bench
+   runs the three or four ngspice processes of a point at once, so about 40
+   converter runs shared the 8 cores and each got a fifth of a core; a run of
+   10 to 15 CPU minutes then took over an hour. Fix: the limits are 90
+   minutes for convert and 110 for supply. A complete ``.ci/run`` with these
+   limits was not run in this session. Run: ``.ci/run`` on a clean clone,
+   stopped after 83 minutes.

@@ -11,11 +11,11 @@ A Brokaw-type core on nine npn13G2 units gives two currents from one loop: the P
                   |
    +--------------+---------------------------------------------+
    | core_bjt  <--+--> core_loop --ptat_gate/vbe_gate/pcas--> steering --sum--> integrator --vint--> comparator --cmp--+
-   | 9 x npn13G2      mirrors, cascodes,                     I_P in, I_R out      OTA, 20 pF          two stage,       |
-   | R1, R2 (rppd)    emitter switches, start-up             or to the dump       reset, vcm          1.2 V output     |
+   | 9 x npn13G2      9 x core_unit, mirrors,                I_P in, I_R out      OTA, 20 pF          two stage,       |
+   | R1, R2 (rppd)    loop driver, start-up,                 or to the dump       reset, vcm          1.2 V output     |
    |                  bias for integrator and comparator                                                                |
    +---------------------------^---------------------------------------------------------------------------------------+
-                               | bias_en, int_en, ref_en, int_reset, dem[8:0] through level_up (1.2 V to 3.3 V)
+                               | bias_en, int_en, ref_en, int_reset through level_up (1.2 V to 3.3 V), dem[8:0] to core_loop
                                |                                                                                      |
                          gimslope_seq (SystemVerilog, 1.2 V): SETTLE, ARM, ZERO, INTEGRATE, DEINTEGRATE, ROTATE  <-----+
                                |
@@ -25,13 +25,16 @@ A Brokaw-type core on nine npn13G2 units gives two currents from one loop: the P
 | Block | File | Contents |
 |---|---|---|
 | core_bjt | cells/core_bjt.spice | nine npn13G2 units in a 3 x 3 common-centroid array, R1 and R2 from one rppd unit, and a base-current replica |
-| core_loop | cells/core_loop.spice | PMOS mirror loads, switched cascodes and emitter switches for each unit, loop driver, start-up, cascode bias, enable, bias outputs |
+| core_unit | cells/core_unit.spice | one unit's switch set: its select level shifter on its own filtered copy of vdd, cascodes to the Q1 and Q2 branches, emitter switches and a collector clamp |
+| core_loop | cells/core_loop.spice | nine core_unit, PMOS mirror loads, loop driver, base-current replica with its cascode, start-up, cascode bias, enable, bias outputs |
 | steering | cells/steering.spice | cascoded mirrors that make I_P and I_R and steer each into the summing node or a dump |
 | integrator | cells/integrator.spice | folded-cascode OTA, 20 pF cap_cmim in Miller feedback, reset switch, vcm |
 | comparator | cells/comparator.spice | two-stage continuous-time comparator with a 1.2 V output stage |
-| level_up | cells/level_up.spice | 1.2 V to 3.3 V level shifter, one per control line |
+| level_up | cells/level_up.spice | 1.2 V to 3.3 V level shifter with break-before-make outputs and a power-up preset |
 | gimslope_analog | cells/gimslope_analog.spice | the analog top, which only connects the leaf cells |
 | gimslope_seq | rtl/gimslope_seq.sv | synchroniser, phase machine, counter, long-mode sum and rotation pointer |
+
+The supply droops of the digital core reach the core only through the gates of its switches. Each unit's select lines therefore come from a level shifter of their own, which runs from a copy of vdd filtered by about 100 kOhm and 0.5 pF. A droop arrives there as a few millivolts, and the edges stay sharp, so a pointer step swaps the units cleanly. The level shifters' outputs break before they make, so no switch pair conducts together, and their latches come up in the input-low state while vdd_logic is still too low to set them. doc/design_notes.rst has the failures behind each of these choices.
 
 ## Pins
 
@@ -47,35 +50,30 @@ A Brokaw-type core on nine npn13G2 units gives two currents from one loop: the P
 | code[12:0] | output | 1.2 V | last complete code |
 | valid | output | 1.2 V | one-cycle strobe after every completed code |
 | ready | output | 1.2 V | high from the first complete code after reset, enable or a mode change |
-| error | output | 1.2 V | a phase reached its limit and the integrator was reset |
+| error | output | 1.2 V | set when a phase reaches its limit and the integrator is reset; it stays set, through later good codes, until enable falls or rst_n is asserted |
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads, from the runs named beside it. Nothing here comes from the model, which is not built yet.
+Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of the commit that added the supply bench; "by hand" runs are the decks of benches/ run through `signoff sim` (or the same deck by hand where the design notes say so) on the same cells.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| code_typical | within 2 LSB | 0.600 LSB (code 80, 128 I_P/I_R = 79.40) | typical, 27 C | `make typ` |
-| code | within 2 LSB | -0.315, 0.600, 0.340 LSB at -40, 27, 125 C | typical | `make typ`, and `signoff run` in `.ci/run` |
-| code | within 2 LSB | -0.015, 0.064, 0.228 LSB at -40, 27, 125 C | slow | `signoff run signoff/gimslope.toml` in `.ci/run` |
-| code | within 2 LSB | -0.496, 0.362, 0.568 LSB at -40, 27, 125 C | fast | `signoff run signoff/gimslope.toml` in `.ci/run` |
-| analog_current | at most 100 uA | 42.7 uA | typical, 27 C | `make typ` |
-| integrator_phase_margin | at least 60 deg | 84.8 to 85.2 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` |
-| core_phase_margin | at least 60 deg | 84.9 to 88.2 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` |
-| ptat_startup | within 1 % | -0.007 to +0.0002 % | all three, 3.0 and 3.6 V, -40 and 125 C | `signoff sim signoff/gimslope.toml startup --corner C` |
-| vce_max | at most 1.5 V | 1.23 V on the nine units, 1.476 V on the base-current replica | all three, 3.0 and 3.6 V, -40 and 125 C | same startup runs |
-| spike_shift, supply_shift | within 1 LSB | not measured, the supply bench is not built yet | | |
+| code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
+| code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
+| code | within 2 LSB | -0.016, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
+| code | within 2 LSB | -0.496, 0.335 LSB at -40, 27 C; 125 C see below | fast | CI run |
+| analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
+| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C), -0.021 LSB (fast, 125 C); other points see below | | `signoff sim ... supply` by hand, and CI run |
+| supply_shift | within 1 LSB | +0.013 LSB (typical, 27 C), +0.028 LSB (fast, 125 C); other points see below | | `signoff sim ... supply` by hand, and CI run |
+| integrator_phase_margin | at least 60 deg | 80.3 to 81.5 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` by hand, and CI run |
+| core_phase_margin | at least 60 deg | 84.9 to 88.2 deg (replica loop 77 to 84 deg) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` by hand, and CI run |
+| ptat_startup | within 1 % | within 0.008 % | slow, 3.0 and 3.6 V, -40 and 125 C | `signoff sim signoff/gimslope.toml startup --corner slow` by hand, and CI run |
+| vce_max | at most 1.5 V | 1.19 V (slow, -40 C, 3.6 V); the replica at most 1.15 V | slow | same startup runs |
 | model rows, logic rows | | not built yet | | |
 
-The fractional code (the count corrected by its residues) differs from 128 I_P/I_R by 0.029, -0.047 and 0.141 LSB at 27, -40 and 125 C at the typical corner. After a pointer step with the ROTATE timing, the mean of I_P over the next INTEGRATE window is within 0.04 % of its settled value at every corner (startup runs above).
+The fractional code differs from 128 I_P/I_R by -0.015, -0.025 and +0.005 LSB at 27, -40 and 125 C at the typical corner (CI run). The supply bench's figures are fractional (the count corrected by its residues); the integer code moved by at most one count in the runs above. Under droops the block bench (benches/core_spike.sp, by hand, typical, 27 C) moves I_P / I_R by +0.046 %, against +2.04 % before the select lines got their filtered rails. After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.038 % of its settled value at the typical corner and 27 C and within 0.100 % at the slow corner and -40 C (startup bench by hand).
 
-Currents at the typical corner from the startup bench:
-
-| | -40 C | 27 C | 125 C |
-|---|---|---|---|
-| I_P | 0.801 uA | 1.030 uA | 1.362 uA |
-| I_R | 1.663 uA | 1.656 uA | 1.632 uA |
-| I_P / I_R | 0.482 | 0.622 | 0.834 |
+The supply bench at the first three points above was run with two passes per run, the quiet reference being the pass after ROTATE; the committed bench compares first passes only, because a quiet two-pass run showed that pass 2 differs from pass 1 by +0.038 LSB at typical and by up to 0.15 LSB at slow and -40 C (design notes).
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 
@@ -83,34 +81,37 @@ signoff/pending lists every row and part that is not met or not built, with its 
 
 On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13):
 
-```
-make typ      # the whole converter on transistors at the typical corner, code at -40, 27 and 125 C
-make check    # the test command: Tcl tests, the sequencer smoke test, then signoff run
-```
-
-`make corners` runs every transistor bench at the slow, typical and fast corners and keeps the logs in build/corners. `make core`, `make model`, `make logic` and `make datasheet` belong to later work and stop with a message saying so.
+| Command | What it does |
+|---|---|
+| `make typ` | the whole converter on transistors at the typical corner, code at -40, 27 and 125 C |
+| `make bench B=startup C=slow` | one bench at one corner (every deck's second line names its own command) |
+| `make corners` | every transistor bench at the slow, typical and fast corners, then 10 fixed-seed mismatch samples of the core and steering; logs in build/corners |
+| `make crossed` | each block's shortest bench at the crossed corners of the design notes, outside CI; table in build/crossed |
+| `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` |
+| `make tests`, `make smoke`, `make pending` | the parts of `make check` on their own |
+| `make core`, `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
 
 The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/gimslope.toml`. Only its last line SIGNOFF PASS is a sign-off. While rows or parts are still open it ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks.
+The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua |
-| integrator_loop | integrator loaded by the comparator, with wire loads | phase_margin_deg |
-| core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg |
-| startup | the same circuit through a supply ramp, enable low and high, a pointer step and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
+| convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, run counts |
+| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
+| integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
+| core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
+| startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
+| core_spike | core and steering with all their level shifters, quiet and with droops | ip_shift_pct, ir_shift_pct, mu_shift_pct |
+| mismatch | core and steering at each of the nine pointer positions | mu_pos0 to mu_pos8, mu_mean |
+| level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
 
-The supply bench (spike_shift_lsb and supply_shift_lsb) is not built yet. It needs four converter runs for each point, and the co-simulated sequencer cannot be restarted inside one ngspice run, so it will become a command bench that runs one deck for each supply case.
-
-The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. scripts/dualslope.tcl computes both, and tests/dualslope.test checks it on synthetic passes with known answers and on broken input.
+The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The supply bench compares the first passes of its runs, because a pass after ROTATE still carries the settling of the pointer step. scripts/dualslope.tcl computes these figures, and tests/dualslope.test checks it on synthetic passes with known answers and on broken input.
 
 ## CPU time
 
-One convert run at the typical corner and 27 C (power-up, SETTLE and one pass, 52 us) took 697 s of CPU with the 2 ns step limit that the convert bench now uses, measured with /usr/bin/time on the deck that `signoff run` writes while nine such runs shared the 8 cores. With a 5 ns limit it took 583 s on a less loaded machine, but that limit stalled at the slow corner (design notes). Either is five or six times the 2 CPU minutes that the plan budgets. Before the converter benches set `xtrtol=7` the run took 21 CPU minutes.
+Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 52.6 k time points (45.4 k accepted, 7.2 k rejected) and 194 k Newton iterations (CI run), against the 30 k and 105 k aimed at. The settings that met those counts (24.2 k points, 79 k iterations, codes within 0.003 LSB) stalled at four of the nine corner points with the present core, so the decks keep the 2 ns step limit and reltol 1e-4; the cause and the fix found for it are in the design notes under floating nodes, and `run_counts` stays in signoff/pending. A supply bench run costs about the same as a convert run when quiet and about 1.5 times as much with droops (82 k accepted points and 323 k iterations in a two-pass run).
 
-One run of the converter at the fast corner and 125 C with 100 mV, 2 ns droops on every clock edge took 781 s of CPU, run by hand with the convert deck and the droops switched on, because the supply bench is not built yet. It gave code 108 and fractional code 108.529, against code 108 and fractional code 107.757 without droops at the same corner, so the count did not move but the fractional code moved by 0.77 LSB. The spike_shift row is not judged until the supply bench exists.
-
-The whole of `.ci/run` on a clean clone with an empty HOME took 2022 s (34 minutes) of wall time on the 8-core machine, against the 30 minutes that CI aims at. Its sign-off part took 1458 s for the rows and 538 s for the planted fault, which reruns one convert run after the rows. By that count a 2-core machine would need about four times as long, past the 120-minute limit of CI, so `ci_time` stays in signoff/pending.
+The supply bench needs three runs at the slow and fast corners and four at typical, 30 in all, on top of the nine convert runs, so `.ci/run` is dominated by about 40 converter runs of 8 to 13 CPU minutes each.
