@@ -54,26 +54,26 @@ The supply droops of the digital core reach the core only through the gates of i
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of the commit that added the supply bench; "by hand" runs are the decks of benches/ run through `signoff sim` (or the same deck by hand where the design notes say so) on the same cells.
+Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of the commit that added the supply bench. That run was stopped after 83 minutes (see CPU time), so only the figures it had finished are quoted from it. "By hand" runs are the decks of benches/ run through `signoff sim` (or the same deck by hand where the design notes say so) on the same cells.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
 | code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
 | code | within 2 LSB | -0.016, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
-| code | within 2 LSB | -0.496, 0.335 LSB at -40, 27 C; 125 C see below | fast | CI run |
+| code | within 2 LSB | -0.496, 0.335 LSB at -40, 27 C; 125 C not finished (time limit) | fast | CI run |
 | analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C), -0.021 LSB (fast, 125 C); other points see below | | `signoff sim ... supply` by hand, and CI run |
-| supply_shift | within 1 LSB | +0.013 LSB (typical, 27 C), +0.028 LSB (fast, 125 C); other points see below | | `signoff sim ... supply` by hand, and CI run |
-| integrator_phase_margin | at least 60 deg | 80.3 to 81.5 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` by hand, and CI run |
-| core_phase_margin | at least 60 deg | 84.9 to 88.2 deg (replica loop 77 to 84 deg) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` by hand, and CI run |
-| ptat_startup | within 1 % | within 0.008 % | slow, 3.0 and 3.6 V, -40 and 125 C | `signoff sim signoff/gimslope.toml startup --corner slow` by hand, and CI run |
+| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C), -0.021 LSB (fast, 125 C); the other points are not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
+| supply_shift | within 1 LSB | +0.013 LSB (typical, 27 C), +0.028 LSB (fast, 125 C); the other points are not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
+| integrator_phase_margin | at least 60 deg | 80.3 to 81.5 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` by hand |
+| core_phase_margin | at least 60 deg | 84.9 to 88.2 deg (replica loop 77 to 84 deg) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` by hand, before the select shifters moved into the units; 87.0 and 87.6 deg at typical 27 and -40 C in the CI run |
+| ptat_startup | within 1 % | within 0.008 % | slow, 3.0 and 3.6 V, -40 and 125 C; typical 27 C | `signoff sim signoff/gimslope.toml startup --corner slow` and the startup deck by hand; not yet run on the final cells at every corner |
 | vce_max | at most 1.5 V | 1.19 V (slow, -40 C, 3.6 V); the replica at most 1.15 V | slow | same startup runs |
 | model rows, logic rows | | not built yet | | |
 
 The fractional code differs from 128 I_P/I_R by -0.015, -0.025 and +0.005 LSB at 27, -40 and 125 C at the typical corner (CI run). The supply bench's figures are fractional (the count corrected by its residues); the integer code moved by at most one count in the runs above. Under droops the block bench (benches/core_spike.sp, by hand, typical, 27 C) moves I_P / I_R by +0.046 %, against +2.04 % before the select lines got their filtered rails. After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.038 % of its settled value at the typical corner and 27 C and within 0.100 % at the slow corner and -40 C (startup bench by hand).
 
-The supply bench at the first three points above was run with two passes per run, the quiet reference being the pass after ROTATE; the committed bench compares first passes only, because a quiet two-pass run showed that pass 2 differs from pass 1 by +0.038 LSB at typical and by up to 0.15 LSB at slow and -40 C (design notes).
+The supply bench at the points above was run with two passes per run, the quiet reference being the pass after ROTATE; the committed bench compares first passes only, because a quiet two-pass run showed that pass 2 differs from pass 1 by +0.038 LSB at typical and by up to 0.15 LSB at slow and -40 C (design notes).
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 
@@ -111,6 +111,8 @@ The transistor benches are plain ngspice decks in benches/, except the supply be
 The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The supply bench compares the first passes of its runs, because a pass after ROTATE still carries the settling of the pointer step. scripts/dualslope.tcl computes these figures, and tests/dualslope.test checks it on synthetic passes with known answers and on broken input.
 
 ## CPU time
+
+The first clean-clone `.ci/run` with the supply bench was stopped after 83 minutes on the 8-core machine, against the 45 minutes aimed at. Its convert run at fast and 125 C and five supply points had been ended at their bench time limits, because the supply bench runs the three or four converter runs of a point at once and about 40 of them shared the 8 cores. The limits are now 90 and 110 minutes, and a complete run with them was not made in this session. By the CPU counts below a complete run needs roughly 80 to 90 minutes on 8 cores.
 
 Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 52.6 k time points (45.4 k accepted, 7.2 k rejected) and 194 k Newton iterations (CI run), against the 30 k and 105 k aimed at. The settings that met those counts (24.2 k points, 79 k iterations, codes within 0.003 LSB) stalled at four of the nine corner points with the present core, so the decks keep the 2 ns step limit and reltol 1e-4; the cause and the fix found for it are in the design notes under floating nodes, and `run_counts` stays in signoff/pending. A supply bench run costs about the same as a convert run when quiet and about 1.5 times as much with droops (82 k accepted points and 323 k iterations in a two-pass run).
 
