@@ -63,8 +63,8 @@ Every figure below is from schematic simulation (no layout is drawn yet) with ju
 | code | within 2 LSB | -0.016, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
 | code | within 2 LSB | -0.496, 0.335 LSB at -40, 27 C; 125 C not finished (time limit) | fast | CI run |
 | analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C), -0.021 LSB (fast, 125 C); the other points are not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
-| supply_shift | within 1 LSB | +0.013 LSB (typical, 27 C), +0.028 LSB (fast, 125 C); the other points are not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
+| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C) and -0.021 LSB (fast, 125 C) against pass 2 of the same run; +0.002 LSB at typical 27 C against the quiet first pass of a separate run; the other points not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
+| supply_shift | within 1 LSB | +0.014, +0.013, +0.009 LSB at -40, 27, 125 C (typical, first passes); +0.028 LSB (fast, 125 C, two-pass version); slow and the rest of fast not measured on the final bench | | quiet cases of `signoff sim signoff/gimslope.toml supply --corner typical` by hand, read with scripts/dualslope.tcl; the spiked cases were ended at the bench's time limit |
 | integrator_phase_margin | at least 60 deg | 80.3 to 81.5 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` by hand |
 | core_phase_margin | at least 60 deg | 84.9 to 88.2 deg (replica loop 77 to 84 deg) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` by hand, before the select shifters moved into the units; 87.0 and 87.6 deg at typical 27 and -40 C in the CI run |
 | ptat_startup | within 1 % | within 0.008 % | slow, 3.0 and 3.6 V, -40 and 125 C; typical 27 C | `signoff sim signoff/gimslope.toml startup --corner slow` and the startup deck by hand; not yet run on the final cells at every corner |
