@@ -360,3 +360,49 @@ Benches ended at their time limits in CI
    minutes for convert and 110 for supply. A complete ``.ci/run`` with these
    limits was not run in this session. Run: ``.ci/run`` on a clean clone,
    stopped after 83 minutes.
+
+Crossed corners
+---------------
+
+``make crossed`` (scripts/crossed_corners.tcl) runs each block's shortest
+bench at corners that the locked ones leave out. Its first pass on the final
+cells, outside CI, is incomplete: several runs were stopped to free the
+machine for CI, and none of the cases with the passives crossed against the
+transistors (ss with bcs, ff with wcs) printed its figures, so those cases
+are not judged yet and the table must be rerun. The cases that completed,
+all schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Case
+     - Figures
+   * - core_loop
+     - ss, wcs, 3.0 V, 125 C
+     - phase margin 86.5 deg
+   * - core_loop
+     - ff, bcs, 3.0 V, 125 C
+     - phase margin 84.9 deg
+   * - startup
+     - ss, wcs, 3.0 V, 125 C
+     - ptat_error_pct -0.0013 and -0.0074 %, vce_max 1.04 V, rotate_error_pct 0.032 %
+   * - startup
+     - ff, bcs, 3.0 V, 125 C
+     - ptat_error_pct -0.0002 and -0.0012 %, vce_max 1.02 V, rotate_error_pct 0.004 %
+   * - integrator_loop
+     - ff, bcs, 3.0 V, 125 C
+     - phase margin 80.1 deg
+   * - level_up
+     - ss, wcs, 3.6 V, 1.08 V logic, -40 C
+     - both outputs switch both ways and reach their rails; rise 8.9 ns, fall 32.0 ns
+   * - level_up
+     - ss, wcs, 3.0 V, 125 C
+     - rise 10.6 ns, fall 15.1 ns
+   * - level_up
+     - ff, bcs, 3.0 V, 125 C
+     - rise 5.1 ns, fall 5.7 ns
+
+No completed case missed a row. The level_up case of the review (ss, -40 C,
+3.6 V, 1.08 V logic) switches in both directions with the break-before-make
+outputs, more slowly than before (32 ns falling against 13.1 ns).
