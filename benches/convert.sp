@@ -10,18 +10,23 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches. reltol 5e-4 with a 5 ns step limit halved the
-* run, but stalled in the Q0 unit or on the clock buffer at four of the nine
-* corner points, so both stay at their safe values.
-.options method=trap rshunt=1e12
+* of switched-off branches. reltol 3e-4 and a 5 ns step limit cut the run
+* against reltol 1e-4 and 2 ns; reltol 5e-4 stalled in the Q0 unit at a
+* pointer step and at a steering edge at -40 C (design notes).
+.options method=trap rshunt=1e12 reltol=3e-4
+
+* The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns
+* steps across the ramp stalled there. This source of zero amplitude only
+* places a breakpoint every 5 ns over that stretch.
+vguard step_guard 0 pulse(0 0 0.3u 5n 5n 5n 20n 35)
 
 .control
 set num_threads=1
 * XSPICE parts make ngspice cut trtol to 1, which took 21 CPU minutes for one
 * pass. Every event here is locked to the clock source, whose edges are
-* breakpoints, so the normal trtol of 7 is kept. The step limit is 2 ns
-* because longer steps stalled at the enable edge, in level shifter flips
-* during the supply ramp and at pointer steps.
+* breakpoints, so the normal trtol of 7 is kept. The step limit is 5 ns;
+* longer steps stalled at the enable edge until the comparator's out_mid and
+* the start-up's tr1 were held while disabled (design notes).
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -30,7 +35,7 @@ save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#
 
 * run to the first valid strobe and 150 ns beyond it
 stop when v(valid) > 0.6
-tran 2n 100u 0 2n uic
+tran 5n 100u 0 5n uic
 let strobe_end = time[length(time) - 1] + 150n
 delete all
 stop when time > strobe_end

@@ -60,12 +60,30 @@ vsum sum_src 0 1.8
 rsum sum_src sum 10k
 
 * operating-point hints, so the solver finds the running state and not the all-off one
+* The first configuration starts from rough hints. Every later one starts from the last
+* operating point (hint_run = 1), because rough hints failed with some mismatch samples.
+.param hint_run=0
+.param hint1=0 hint2=0 hint3=0 hint4=0 hint5=0 hint6=0 hint7=0 hint8=0 hint9=0 hint10=0 hint11=0 hint12=0 hint13=0
+.param hint14=0 hint15=0 hint16=0 hint17=0 hint18=0 hint19=0 hint20=0 hint21=0 hint22=0 hint23=0 hint24=0 hint25=0 hint26=0
+.param hint27=0 hint28=0 hint29=0 hint30=0 hint31=0 hint32=0 hint33=0 hint34=0 hint35=0 hint36=0 hint37=0 hint38=0 hint39=0
+.if (hint_run == 0)
 .nodeset v(base)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.11} v(vbe_gate)={vdd-1.11}
 .nodeset v(pcas)={vdd-1.59} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
 .nodeset v(xloop.p1)={vdd-0.574} v(xloop.p2)={vdd-0.574} v(sum)=1.79
 .nodeset v(c_rep)=0.9 v(xloop.g_rep)=1.22 v(b_rep)=0.66 v(xloop.ibr)={vdd-0.6} v(xloop.rp)={vdd-0.58}
 .nodeset v(xsteer.nin)=1.5 v(xsteer.ncas)=1.78 v(xsteer.nim)=0.82 v(xsteer.nom)=0.82 v(xsteer.nb1)=0.99
-.nodeset v(xsteer.ip)=1.8 v(xsteer.ir)=1.7 v(xsteer.dump_p)=1.8 v(xsteer.dump_r)=1.69 v(xsteer.dp1)=0.9
+.else
+.nodeset v(base)={hint1} v(e_q2)={hint2} v(ptat_gate)={hint3} v(vbe_gate)={hint4} v(pcas)={hint5}
+.nodeset v(c_rep)={hint6} v(b_rep)={hint7} v(ibias_int)={hint8} v(ibias_cmp)={hint9} v(sum)={hint10}
+.nodeset v(xloop.x)={hint11} v(xloop.vcas)={hint12} v(xloop.nb)={hint13} v(xloop.sub)={hint14} v(xloop.p1)={hint15}
+.nodeset v(xloop.p2)={hint16} v(xloop.g_rep)={hint17} v(xloop.ibr)={hint18} v(xloop.rp)={hint19} v(xloop.trg)={hint20}
+.nodeset v(xloop.tr1)={hint21} v(xsteer.nin)={hint22} v(xsteer.ncas)={hint23} v(xsteer.nim)={hint24} v(xsteer.nom)={hint25}
+.nodeset v(xsteer.nb1)={hint26} v(xsteer.pi)={hint27} v(xsteer.pk)={hint28} v(xsteer.pv)={hint29} v(xbjt.xq0.s1)={hint30}
+.nodeset v(xbjt.xq1.s1)={hint31} v(xbjt.xq2.s1)={hint32} v(xbjt.xq3.s1)={hint33} v(xbjt.xq4.s1)={hint34} v(xbjt.xq5.s1)={hint35}
+.nodeset v(xbjt.xq6.s1)={hint36} v(xbjt.xq7.s1)={hint37} v(xbjt.xq8.s1)={hint38} v(xbjt.xqrep.s1)={hint39}
+.endif
+.nodeset v(xsteer.ip)=1.84 v(xsteer.ir)={ip_on ? 1.68 : 1.78} v(xsteer.dump_p)={ip_on ? 0.19 : 1.84}
+.nodeset v(xsteer.dump_r)={ip_on ? 1.69 : vdd} v(xsteer.dr1)={ip_on ? vdd - 0.66 : vdd} v(xsteer.dp1)={ip_on ? 0.08 : 0.81}
 
 * the unit that is Q1 and its level shifter, for the pointer at pos
 .nodeset v(c0)={(pos == 0) ? 0.9 : 0.97} v(e0)={(pos == 0) ? 0 : 0.055}
@@ -104,7 +122,10 @@ rsum sum_src sum 10k
 .nodeset v(xloop.xunit8.g1)={(pos == 8) ? 1.7 : 0} v(xloop.xunit8.g2)={(pos == 8) ? 0 : 1.7}
 .nodeset v(xloop.xunit8.sel)={(pos == 8) ? vdd : 0} v(xloop.xunit8.sel_b)={(pos == 8) ? 0 : vdd}
 .nodeset v(xloop.xunit8.xshift.left)={(pos == 8) ? 0 : vdd} v(xloop.xunit8.xshift.right)={(pos == 8) ? vdd : 0}
-.option itl1=2000 itl2=500
+
+* 1 TOhm node shunts, as in the converter benches. Without them one mismatch sample had no
+* operating point with I_R into sum. They move mu by 0.004 % at typical, 27 C.
+.option itl1=2000 itl2=500 rshunt=1e12
 
 .control
 set num_threads=1
@@ -120,21 +141,39 @@ let mu_sum = 0
 let current_min_ua = 1e3
 
 * Each configuration is a fresh parse, so that the hints follow the pointer.
+set hint_nodes = ( base e_q2 ptat_gate vbe_gate pcas c_rep b_rep ibias_int
++ ibias_cmp sum xloop.x xloop.vcas xloop.nb xloop.sub xloop.p1 xloop.p2
++ xloop.g_rep xloop.ibr xloop.rp xloop.trg xloop.tr1 xsteer.nin xsteer.ncas xsteer.nim
++ xsteer.nom xsteer.nb1 xsteer.pi xsteer.pk xsteer.pv xbjt.xq0.s1 xbjt.xq1.s1 xbjt.xq2.s1
++ xbjt.xq3.s1 xbjt.xq4.s1 xbjt.xq5.s1 xbjt.xq6.s1 xbjt.xq7.s1 xbjt.xq8.s1 xbjt.xqrep.s1 )
 foreach k 0 1 2 3 4 5 6 7 8
-  alterparam pos = $k
-  alterparam ip_on = 1
-  reset
-  optran 1 1 1 0 10u 0
-  save i(vsum)
-  op
-  set ip_plot = $curplot
-
-  alterparam ip_on = 0
-  reset
-  optran 1 1 1 0 10u 0
-  save i(vsum)
-  op
-  set ir_plot = $curplot
+  foreach ip_on 1 0
+    alterparam pos = $k
+    alterparam ip_on = $ip_on
+    reset
+    optran 1 1 1 0 10u 0
+    op
+    set op_ok = 0
+    if length(i(vsum)) = 1
+      set op_ok = 1
+    end
+    if $op_ok = 0
+      echo "mismatch: no operating point with the pointer at $k"
+      quit 1
+    end
+    if $ip_on = 1
+      set ip_plot = $curplot
+    else
+      set ir_plot = $curplot
+    end
+    let index = 1
+    foreach node $hint_nodes
+      let value = v($node)
+      alterparam hint$&index = $&value
+      let index = index + 1
+    end
+    alterparam hint_run = 1
+  end
 
   setplot $results
   let ip_ua = {$ip_plot}.i(vsum)*1e6

@@ -37,6 +37,9 @@ XMout_p2 out decision out_mid vdd_logic sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p a
 * NMOS see the full vdd, so minimum
 XMout_n1 out decision vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMout_n2 out en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* holds out_mid at vdd_logic while disabled, when both NOR PMOS are off and the supply ramp
+* would otherwise lift it above its well; minimum, it carries no current
+XMhold_mid out_mid en vdd_logic vdd_logic sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * disable
 * minimum switches, they only hold static nodes

@@ -91,6 +91,8 @@ xmi2d ibias_cmp pcas pi2v vdd sg13_hv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=1
 * current (a copy from ptat_gate, which the kick never touches) takes sub high
 xmtr1 tr1 enf_b vdd vdd sg13_hv_pmos w=0.35u l=80u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 xmtr2 trg enf_b tr1 vdd sg13_hv_pmos w=0.35u l=80u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* holds tr1 at vdd while disabled, when both trickle PMOS are off; minimum, it carries no current
+xmtrhold tr1 enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtrd trg trg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmst sub trg vss vss sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsdet sub ptat_gate vdd vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

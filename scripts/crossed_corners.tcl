@@ -87,7 +87,7 @@ proc run_jobs {jobs} {
             set waiting [lassign $waiting job]
             lassign $job label folder command
             file delete -force [file join $folder job.rc]
-            exec sh -c "$command > [file join $folder job.log] 2>&1; echo \$? > [file join $folder job.rc]" &
+            exec sh -c "($command) > [file join $folder job.log] 2>&1; echo \$? > [file join $folder job.rc]" &
             lappend running [list $label $folder]
             puts "started $label"
         }
