@@ -10,10 +10,12 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches. reltol 3e-4 and a 5 ns step limit cut the run
-* against reltol 1e-4 and 2 ns; reltol 5e-4 stalled in the Q0 unit at a
-* pointer step and at a steering edge at -40 C (design notes).
-.options method=trap rshunt=1e12 reltol=3e-4
+* of switched-off branches. reltol 5e-4 and a 5 ns step limit cut the run
+* against reltol 1e-4 and 2 ns. abstol 0.1 nA, 1e-4 of the core's branch
+* currents: with the default 1 pA the npn13G2 convergence test failed on
+* rounding once a step was cut, and runs stalled at steps of 6e-21 s
+* (design notes).
+.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-10
 
 * The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns
 * steps across the ramp stalled there. This source of zero amplitude only

@@ -316,6 +316,54 @@ Floating nodes at the enable edge
    hand to 2.6 us at the nine points with each step limit, then ``signoff
    sim signoff/gimslope.toml convert --corner C`` for the three corners.
 
+Stalls in the Q0 unit: the bipolar convergence test at tiny steps
+   Symptom: with the holds above and the convert deck at reltol 5e-4 and a
+   5 ns step limit, the supply bench stopped with "timestep too small,
+   trouble with xbjt.xq0" in two of its 30 runs: the quiet 3.0 V run at
+   typical and -40 C at 30.76 us, where ref_en falls and int_en rises, and
+   the quiet 3.6 V run at slow and -40 C at 49.76 us, 6 ns after the first
+   valid strobe, where the pointer steps from unit 0 to unit 1. A run that
+   kept every node showed, at the pointer step, the common Q2 emitter e_q2
+   kicked from +37 mV to -12 mV by the gate charge of the emitter switches,
+   the filtered select rails of units 0 and 1 sagging from 3.6 V to 3.27 and
+   3.01 V while their level shifters charged the switch gates, and the latch
+   node of unit 0 pulled to -0.31 V through its preset capacitor. At the
+   typical stall nothing near Q0 moved.
+
+   Attempt 1: on the two runs, each from power-up, reltol 5e-4 with a 2 ns
+   step limit, with more iterations per point (itl4 50), with trap damping
+   (xmu 0.4) and with Gear: all stalled at slow and -40 C (Gear at 43.7 us).
+   Attempt 2: tighter reltol. 1e-4 passed both runs at 161 k and 158 k
+   iterations, 2e-4 and 3e-4 passed both, 3e-4 at 91 k (slow) and 122 k
+   (typical) iterations, and the decks took reltol 3e-4. The next clean-clone
+   ``.ci/run`` then stopped in the convert run at typical and 27 C at
+   29.16 us, again in Q0, and so did the same deck by hand (``signoff sim
+   signoff/gimslope.toml convert --corner typical``): the stall is
+   repeatable for a given deck, but which deck meets it is not predictable
+   from reltol.
+
+   Cause: the step at the stall is 6.25e-21 s, so the step was not cut for
+   accuracy. ngspice accepts a Newton solution only when every npn13G2's
+   internal branch currents (base-emitter, transport, the internal base and
+   collector resistances, the substrate parts) moved by less than reltol
+   times the current plus abstol in the last iteration, and abstol is
+   1 pA by default. Across the internal resistances of a unit (tens of
+   ohms) 1 pA is some 10 to 100 pV. Once a step is cut, the capacitor
+   companion conductances grow without bound, the rounding of the node
+   voltages exceeds that, the test never passes, the step is cut again and
+   the run stops. Why the solver names Q0 and not another unit was not
+   found. Fix (attempt 3): abstol 1e-10 A in the converter decks, 1e-4 of
+   the 1 uA branch currents. The three decks that stalled completed with
+   it: the typical 27 C convert deck at reltol 3e-4 (code error 0.5858 LSB,
+   as in the reltol 1e-4 CI run), and the typical -40 C, 3.0 V and slow
+   -40 C, 3.6 V quiet decks at reltol 5e-4. The decks then went back to
+   reltol 5e-4 with abstol 1e-10. The kick and the rail sag at a pointer
+   step settle within ROTATE (rotate_error_pct), but they are large and are
+   kept as a finding for the drawn core, where the select rails and the
+   emitter switches are laid out. Runs: the convert deck by hand in copies
+   of the failing runs' folders with each setting, and ``signoff sim
+   signoff/gimslope.toml convert --corner C`` at the three corners.
+
 Supply bench
 ------------
 

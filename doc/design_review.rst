@@ -37,7 +37,7 @@ given.
        of the core does not cancel in mu, because VBE/R2 follows it weakly.
      - Spike charge budget 0.15 fC per edge, and the mean change of the
        PTAT and VBE copies under spikes budgeted on its own at 0.5 %.
-     - ``spike_shift`` (pending, supply bench not built yet)
+     - ``spike_shift`` (supply bench)
    * - 3
      - serious
      - ARM stopped on the first low comparator sample, a decision at almost
@@ -46,7 +46,7 @@ given.
      - ARM integrates I_P for exactly 16 cycles without reading the
        comparator.
      - the sequencer's fixed ARM count; ``spike_shift`` and
-       ``supply_shift`` (pending, supply bench not built yet)
+       ``supply_shift`` (supply bench)
    * - 4
      - serious
      - Codes of two runs each start from their own ZERO residue, so two runs
@@ -85,7 +85,7 @@ given.
      - The comparator must hold its output under a 100 mV droop while its
        input is more than one LSB from the threshold.
      - comparator droop runs at every corner (design notes); ``spike_shift``
-       (pending, supply bench not built yet)
+       (supply bench)
    * - 9
      - moderate
      - Core loop margin and start-up simulated without the steering mirrors,
