@@ -12,9 +12,9 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
 * of switched-off branches. reltol 5e-4 and a 5 ns step limit cut the run
 * against reltol 1e-4 and 2 ns. abstol 0.1 nA, 1e-4 of the core's branch
-* currents: with the default 1 pA the npn13G2 convergence test failed on
-* rounding once a step was cut, and runs stalled at steps of 6e-21 s
-* (design notes).
+* currents: with the default 1 pA some of these runs stalled at steps of
+* 6e-21 s in the npn13G2 convergence test, and with 0.1 nA all nine convert
+* runs complete (design notes).
 .options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-10
 
 * The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns

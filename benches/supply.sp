@@ -12,7 +12,8 @@
 vsupply vdd_source 0 pwl(0 0 1u {supply_run})
 vspike vdd vdd_source pulse(0 {-spike_depth} {spike_start + 49.5n} 0.5n 0.5n 1n 50n)
 
-* Solver settings and the ramp's breakpoints, the same as the convert bench's
+* Solver settings and the ramp's breakpoints, the same as the convert bench's.
+* A case that stalls is run once more at reltol 1e-4 by the bench script.
 .options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-10
 vguard step_guard 0 pulse(0 0 0.3u 5n 5n 5n 20n 35)
 .control

@@ -342,27 +342,41 @@ Stalls in the Q0 unit: the bipolar convergence test at tiny steps
    repeatable for a given deck, but which deck meets it is not predictable
    from reltol.
 
-   Cause: the step at the stall is 6.25e-21 s, so the step was not cut for
-   accuracy. ngspice accepts a Newton solution only when every npn13G2's
-   internal branch currents (base-emitter, transport, the internal base and
-   collector resistances, the substrate parts) moved by less than reltol
-   times the current plus abstol in the last iteration, and abstol is
-   1 pA by default. Across the internal resistances of a unit (tens of
-   ohms) 1 pA is some 10 to 100 pV. Once a step is cut, the capacitor
-   companion conductances grow without bound, the rounding of the node
-   voltages exceeds that, the test never passes, the step is cut again and
-   the run stops. Why the solver names Q0 and not another unit was not
-   found. Fix (attempt 3): abstol 1e-10 A in the converter decks, 1e-4 of
-   the 1 uA branch currents. The three decks that stalled completed with
-   it: the typical 27 C convert deck at reltol 3e-4 (code error 0.5858 LSB,
-   as in the reltol 1e-4 CI run), and the typical -40 C, 3.0 V and slow
-   -40 C, 3.6 V quiet decks at reltol 5e-4. The decks then went back to
-   reltol 5e-4 with abstol 1e-10. The kick and the rail sag at a pointer
-   step settle within ROTATE (rotate_error_pct), but they are large and are
-   kept as a finding for the drawn core, where the select rails and the
-   emitter switches are laid out. Runs: the convert deck by hand in copies
-   of the failing runs' folders with each setting, and ``signoff sim
-   signoff/gimslope.toml convert --corner C`` at the three corners.
+   Attempt 3: abstol. ngspice accepts a Newton solution only when every
+   npn13G2's internal branch currents moved by less than reltol times the
+   current plus abstol (1 pA by default) in the last iteration, and the
+   step at each stall is 6.25e-21 s, so the step was not cut for accuracy:
+   Newton failed at every step down to that. With abstol 0.1 nA the three
+   decks that had stalled completed (the typical 27 C convert deck at
+   reltol 3e-4, code error 0.5858 LSB as in the reltol 1e-4 CI run, and the
+   typical -40 C, 3.0 V and slow -40 C, 3.6 V quiet decks at reltol 5e-4),
+   and so did the convert deck at reltol 5e-4 at all nine points, with the
+   integer codes of the reltol 1e-4 CI run and 24.3 k time points and 79 k
+   iterations at typical and 27 C. The next clean-clone ``.ci/run`` then
+   stalled in two supply cases, again in Q0 at 6.25e-21 s: the quiet 3.3 V
+   case at typical and 27 C at 1.95 us, 12 ns after bias_en rose, with
+   every npn13G2 still at zero bias within 40 uV, and the quiet 3.6 V case
+   at fast and 27 C at 30.85 us. On the first, reltol 3e-4, the default
+   abstol, abstol 1 nA, gmin 1e-11, pivrel 1e-2, rshunt 1e10 or 1e11 and
+   Gear each passed the stall point, and a second run of the failing deck
+   stalled at the same time: the stall is repeatable for a given deck, but
+   any change of setting moves it, so no setting tried can be shown free of
+   it on the 39 converter runs of CI short of running them all. Why Q0 and
+   not another unit fails the test was not found.
+
+   Fix: the convert decks keep reltol 5e-4 with abstol 0.1 nA, with which
+   all nine convert runs complete. The supply bench, which runs about 30
+   such decks, runs a case that stops with "timestep too small" once more
+   at reltol 1e-4, started at once, and prints a "stalled:" line for it; a
+   case that stalls twice fails the point. Codes at reltol 1e-4 and 5e-4
+   differ by 0.002 LSB (typical, 27 C), against the 0.15 LSB allowed for a
+   shift. The kick and the rail sag at a pointer step settle within ROTATE
+   (rotate_error_pct), but they are large and are kept as a finding for the
+   drawn core, where the select rails and the emitter switches are laid
+   out. Runs: the convert and supply case decks by hand in copies of the
+   failing runs' folders with each setting, ``signoff sim
+   signoff/gimslope.toml convert --corner C`` at the three corners, and the
+   supply bench at typical and fast, 27 C.
 
 Supply bench
 ------------

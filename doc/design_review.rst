@@ -151,9 +151,11 @@ given.
      - serious
      - One quiet converter run cost 61 k time points and 209 k iterations, and
        the supply bench adds about twenty more runs.
-     - Fewer time points per clock edge and a shorter run; the counts are
-       printed by every converter run.
-     - run counts and CI time in the README
+     - The two nodes that floated while disabled are held, and the decks run
+       at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA (design
+       notes): 24.3 k time points and 79 k iterations at typical and 27 C.
+       The counts are printed by every converter run.
+     - run counts and CI time in the README; ``ci_time`` (pending)
    * - R3
      - moderate
      - The base-current replica's VCE reached 1.476 V at slow and -40 C.

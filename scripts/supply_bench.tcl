@@ -8,6 +8,9 @@ namespace eval supply {
     variable droop_depth 0.1
     variable low_supply 3.0
     variable high_supply 3.6
+    # A case that ngspice stops with "timestep too small" is run once more at
+    # this tighter tolerance (design notes, stalls in the Q0 unit).
+    variable retry_reltol 1e-4
 }
 
 proc supply::setting {name} {
@@ -31,9 +34,10 @@ proc supply::image_path {} {
     return $path
 }
 
-proc supply::write_case {folder title supply depth start passes} {
+proc supply::write_case {folder title supply depth start passes {retry 0}} {
     variable root
     variable deck
+    variable retry_reltol
 
     file mkdir $folder
     set image [image_path]
@@ -54,6 +58,10 @@ proc supply::write_case {folder title supply depth start passes} {
     puts $channel "set supply_passes=$passes"
     puts $channel ".endc"
     puts $channel ".include $deck"
+    if {$retry} {
+        puts $channel "* second attempt after a solver stall: tighter tolerance"
+        puts $channel ".options reltol=$retry_reltol"
+    }
     puts $channel ".param supply_run=$supply spike_depth=$depth spike_start=$start"
     puts $channel ".end"
     close $channel
@@ -61,26 +69,21 @@ proc supply::write_case {folder title supply depth start passes} {
 
 # Every case is its own ngspice process, because the co-simulated sequencer
 # runs only once per process. All of them run at once, and when one stops
-# early the others are ended, since the point has failed anyway.
+# early the others are ended, since the point has failed anyway. A case that
+# stalls in the solver on its first attempt is written again with the
+# tighter tolerance and started at once, and the others run on.
 proc supply::run_cases {cases} {
     variable running
     variable failed
+    variable plan_cases
+    variable retried
     set running [dict create]
     set failed {}
-    set here [pwd]
+    set retried {}
+    set plan_cases $cases
     dict for {name case} $cases {
-        cd [dict get $case folder]
-        set channel [open [list | sh -c {ngspice -b case.sp > run.log 2>&1 &
-            echo $! > ngspice.pid
-            wait $!
-            status=$?
-            times > cpu.log
-            exit $status}] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list supply::finished $name $channel]
-        dict set running $name [dict get $case folder]
+        launch $name [dict get $case folder]
     }
-    cd $here
 
     while {[dict size $running] > 0} {
         vwait ::supply::running
@@ -90,9 +93,28 @@ proc supply::run_cases {cases} {
     }
 }
 
+proc supply::launch {name folder} {
+    variable running
+    set here [pwd]
+    cd $folder
+    set channel [open [list | sh -c {ngspice -b case.sp > run.log 2>&1 &
+        echo $! > ngspice.pid
+        wait $!
+        status=$?
+        times > cpu.log
+        exit $status}] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list supply::finished $name $channel]
+    dict set running $name $folder
+}
+
 proc supply::finished {name channel} {
     variable running
     variable failed
+    variable plan_cases
+    variable retried
+    variable retry_reltol
     read $channel
     if {![eof $channel]} {
         return
@@ -103,6 +125,27 @@ proc supply::finished {name channel} {
     if {!$status && [catch {read_log $folder} problem]} {
         set status 1
         set message $problem
+    }
+    set text ""
+    if {$status && [file readable [file join $folder run.log]]} {
+        set log [open [file join $folder run.log] r]
+        set text [read $log]
+        close $log
+    }
+    if {$status && $name ni $retried && [llength $failed] == 0
+            && [regexp -nocase {timestep too small} $text]} {
+        file rename -force [file join $folder run.log] [file join $folder run.stalled.log]
+        if {![regexp -nocase {too small; time = ([-+0-9.eE]+)} $text -> stop_time]} {
+            set stop_time "an unread time"
+        }
+        puts "stalled: case $name stopped with timestep too small at $stop_time s;\
+            second attempt at reltol $retry_reltol"
+        set case [dict get $plan_cases $name]
+        write_case $folder "[dict get $case title], second attempt" [dict get $case supply] \
+            [dict get $case depth] [dict get $case start] [dict get $case passes] 1
+        lappend retried $name
+        launch $name $folder
+        return
     }
     dict unset running $name
     if {!$status} {
@@ -278,7 +321,8 @@ proc supply::main {arguments} {
         set case_folder [file join $folder $name]
         write_case $case_folder "$name case at $place" $case_supply $depth $start $passes
         dict set cases $name [dict create folder $case_folder supply $case_supply \
-            spiked [expr {$depth > 0}] passes $passes]
+            spiked [expr {$depth > 0}] passes $passes title "$name case at $place" \
+            depth $depth start $start]
     }
 
     run_cases $cases
