@@ -156,7 +156,9 @@ Itest_vint 0 vint dc 0 ac 0
 .nodeset v(xloop.xunit8.sel)={hint133} v(xloop.xunit8.sel_b)={hint134} v(xloop.xunit8.xshift.left)={hint135} v(xloop.xunit8.xshift.right)={hint136}
 .nodeset v(xloop.xunit8.xshift.out_mid)={hint137} v(xloop.xunit8.xshift.out_b_mid)={hint138}
 .endif
-.option itl1=2000 itl2=500
+* The 1 TOhm shunts stand for junction leakage, as in the converter decks. Without them the
+* operating point at the slow corner and 27 C did not converge from the first hint set.
+.option itl1=2000 itl2=500 rshunt=1e12
 
 .control
 set num_threads=1
