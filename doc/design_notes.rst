@@ -121,6 +121,26 @@ VBIC stall at the enable edge
    about 20 ns inside core_loop, and the startup deck runs with rshunt=1e10.
    Run: startup bench, typical, -40 C.
 
+Loop benches without a converged operating point at 27 C
+   Symptom: in the clean-clone ``.ci/run`` of commit b8cc7a0 the
+   integrator_loop bench gave no value at the slow corner: its operating
+   point from the first hint set did not converge at 27 C ("The operating
+   point could not be simulated successfully"), which also started the
+   temperature sweeps to -40 and 125 C. The core_loop bench at 27 C of the
+   slow and fast corners reached its operating point only through ngspice's
+   transient fallback, and its replica loop margin there was 94.5 and
+   105.8 deg against 77 to 85 deg at the other points, so the replica loop
+   sat in another state. Cause: neither deck had the 1 TOhm shunts of the
+   converter decks, which give every node a path while the solver searches.
+   Fix: rshunt=1e12 in both decks. The slow 27 C integrator point then
+   converged directly (80.6 deg), and core_loop at slow and fast 27 C
+   converged without the fallback, with replica margins of 79.5 and
+   83.0 deg and main margins of 87.7 and 86.3 deg; the other points gave
+   the margins of the CI run to 0.1 deg. Runs: the CI decks of those points
+   by hand with the option, then ``signoff sim signoff/gimslope.toml
+   integrator_loop --corner C`` and ``core_loop --corner C`` at the three
+   corners.
+
 Whole converter
 ---------------
 
@@ -359,7 +379,12 @@ Stalls in the Q0 unit: the bipolar convergence test at tiny steps
    at fast and 27 C at 30.85 us. On the first, reltol 3e-4, the default
    abstol, abstol 1 nA, gmin 1e-11, pivrel 1e-2, rshunt 1e10 or 1e11 and
    Gear each passed the stall point, and a second run of the failing deck
-   stalled at the same time: the stall is repeatable for a given deck, but
+   stalled at the same time. The two cases at typical and 27 C that
+   stalled at 27.556 us (3.0 V quiet and 3.3 V with droops) stopped where
+   int_en rises after the reset and the int level shifter swings its
+   outputs by 3 V within a few nanoseconds, with the comparator output
+   steady; there the solver named the inner node of the comparator's kit
+   buffer, not Q0. The stall is repeatable for a given deck, but
    any change of setting moves it, so no setting tried can be shown free of
    it on the 39 converter runs of CI short of running them all. Why Q0 and
    not another unit fails the test was not found.
@@ -375,8 +400,11 @@ Stalls in the Q0 unit: the bipolar convergence test at tiny steps
    drawn core, where the select rails and the emitter switches are laid
    out. Runs: the convert and supply case decks by hand in copies of the
    failing runs' folders with each setting, ``signoff sim
-   signoff/gimslope.toml convert --corner C`` at the three corners, and the
-   supply bench at typical and fast, 27 C.
+   signoff/gimslope.toml convert --corner C`` at the three corners, the
+   supply bench at typical and fast, 27 C, and the clean-clone ``.ci/run``
+   of commit b8cc7a0, in which five of the 30 supply cases stalled once
+   (three at typical and 27 C, one each at fast and 27 C and at fast and
+   125 C) and every second attempt completed.
 
 Supply bench
 ------------
@@ -432,12 +460,13 @@ Crossed corners
 ---------------
 
 ``make crossed`` (scripts/crossed_corners.tcl) runs each block's shortest
-bench at corners that the locked ones leave out. Its first pass on the final
-cells, outside CI, is incomplete: several runs were stopped to free the
-machine for CI, and none of the cases with the passives crossed against the
-transistors (ss with bcs, ff with wcs) printed its figures, so those cases
-are not judged yet and the table must be rerun. The cases that completed,
-all schematic:
+bench at corners that the locked ones leave out: slow and hot, fast and hot
+at 3.0 V, the level shifter at ss, -40 C, 3.6 V with 1.08 V logic, and the
+passives (res, cap and hbt sections) crossed against the transistors (ss
+with bcs at 3.0 V, ff with wcs at 3.6 V, each at -40 and 125 C). Its second
+pass, on the cells of commit b8cc7a0 and with the loop benches before their
+1 TOhm shunts, ran outside CI; it was paused while CI ran and stopped
+before its last cases. All figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -446,30 +475,59 @@ all schematic:
      - Case
      - Figures
    * - core_loop
-     - ss, wcs, 3.0 V, 125 C
-     - phase margin 86.5 deg
+     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
+     - phase margin 86.5 and 84.9 deg (replica loop 82.3 and 83.5 deg)
    * - core_loop
-     - ff, bcs, 3.0 V, 125 C
-     - phase margin 84.9 deg
+     - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
+       125 C
+     - phase margin 86.7, 84.9, 88.3 and 86.5 deg
    * - startup
-     - ss, wcs, 3.0 V, 125 C
-     - ptat_error_pct -0.0013 and -0.0074 %, vce_max 1.04 V, rotate_error_pct 0.032 %
+     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
+     - ptat_error_pct within 0.0072 % and 0.0012 %, vce_max 1.044 and
+       1.020 V, rotate_error_pct 0.032 and 0.004 %
    * - startup
-     - ff, bcs, 3.0 V, 125 C
-     - ptat_error_pct -0.0002 and -0.0012 %, vce_max 1.02 V, rotate_error_pct 0.004 %
+     - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, 125 C
+     - ptat_error_pct within 0.0001 %, 0.0006 % and 0.0037 %, vce_max 1.177,
+       1.093 and 1.130 V, rotate_error_pct 0.067, 0.027 and -0.006 %
+   * - startup
+     - ff with wcs at 3.6 V, -40 C
+     - not judged: the run crawled at 242 us of 610 us (the disable and
+       enable stretch) after 49 CPU minutes and was stopped
    * - integrator_loop
      - ff, bcs, 3.0 V, 125 C
      - phase margin 80.1 deg
+   * - integrator_loop
+     - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
+       125 C
+     - phase margin 80.8, 80.4, 81.8 and 80.5 deg (the ss cases after a
+       failed first operating point at 27 C, the fault that the shunts in
+       the deck have since removed)
    * - level_up
      - ss, wcs, 3.6 V, 1.08 V logic, -40 C
-     - both outputs switch both ways and reach their rails; rise 8.9 ns, fall 32.0 ns
+     - both outputs switch both ways and reach their rails; rise 8.9 ns,
+       fall 32.0 ns
    * - level_up
-     - ss, wcs, 3.0 V, 125 C
-     - rise 10.6 ns, fall 15.1 ns
+     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
+     - rise 10.6 and 5.1 ns, fall 15.1 and 5.7 ns
    * - level_up
-     - ff, bcs, 3.0 V, 125 C
-     - rise 5.1 ns, fall 5.7 ns
+     - passives crossed
+     - not run (the pass was stopped)
+   * - mismatch
+     - ss, wcs, 3.0 V, -40 C; ff, bcs, 3.6 V, -40 and 125 C (nominal devices)
+     - I_P / I_R 0.4774, 0.4807 and 0.8393, the same at all nine positions
+   * - mismatch
+     - ss, wcs, 3.0 V, 125 C; ss with bcs at 3.0 V, 125 C; ff, bcs, 3.0 V,
+       125 C
+     - not judged: the bench's operating point did not converge at the two
+       ss cases, and the ff case ran past its 30 minutes
+   * - mismatch
+     - ss with bcs at -40 C; ff with wcs at -40 and 125 C
+     - not run (the pass was stopped)
 
-No completed case missed a row. The level_up case of the review (ss, -40 C,
-3.6 V, 1.08 V logic) switches in both directions with the break-before-make
-outputs, more slowly than before (32 ns falling against 13.1 ns).
+No case that completed missed a row. Not judged: startup at ff with wcs,
+3.6 V, -40 C (the run crawled), the mismatch bench at 125 C with the slow
+process and at fast, 3.0 V, 125 C (its operating point and run time), and
+the cases that were not run. The mismatch bench is made for the typical
+corner at 27 C, where ``make corners`` runs it; why its operating point
+fails at 125 C was not looked into. These stay listed in signoff/pending
+under crossed_corners until a complete pass has run.

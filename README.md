@@ -54,26 +54,30 @@ The supply droops of the digital core reach the core only through the gates of i
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of the commit that added the supply bench. That run was stopped after 83 minutes (see CPU time), so only the figures it had finished are quoted from it. "By hand" runs are the decks of benches/ run through `signoff sim` (or the same deck by hand where the design notes say so) on the same cells.
+Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of commit 2cc96c4 (the decks of the converter, supply and startup benches are the same in b8cc7a0, whose clean-clone run gave the same figures). "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
 | code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
 | code | within 2 LSB | -0.016, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
-| code | within 2 LSB | -0.496, 0.335 LSB at -40, 27 C; 125 C not finished (time limit) | fast | CI run |
+| code | within 2 LSB | -0.496, 0.335, -0.442 LSB at -40, 27, 125 C | fast | CI run |
 | analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | -0.038 LSB (typical, 27 C) and -0.021 LSB (fast, 125 C) against pass 2 of the same run; +0.002 LSB at typical 27 C against the quiet first pass of a separate run; the other points not measured yet | | `signoff sim signoff/gimslope.toml supply` by hand |
-| supply_shift | within 1 LSB | +0.014, +0.013, +0.009 LSB at -40, 27, 125 C (typical, first passes); +0.028 LSB (fast, 125 C, two-pass version); slow and the rest of fast not measured on the final bench | | quiet cases of `signoff sim signoff/gimslope.toml supply --corner typical` by hand, read with scripts/dualslope.tcl; the spiked cases were ended at the bench's time limit |
-| integrator_phase_margin | at least 60 deg | 80.3 to 81.5 deg | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C` by hand |
-| core_phase_margin | at least 60 deg | 84.9 to 88.2 deg (replica loop 77 to 84 deg) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml core_loop --corner C` by hand, before the select shifters moved into the units; 87.0 and 87.6 deg at typical 27 and -40 C in the CI run |
-| ptat_startup | within 1 % | within 0.008 % | slow, 3.0 and 3.6 V, -40 and 125 C; typical 27 C | `signoff sim signoff/gimslope.toml startup --corner slow` and the startup deck by hand; not yet run on the final cells at every corner |
-| vce_max | at most 1.5 V | 1.19 V (slow, -40 C, 3.6 V); the replica at most 1.15 V | slow | same startup runs |
+| spike_shift | within 1 LSB | fractional +0.0066, +0.0023, -0.0024 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
+| spike_shift | within 1 LSB | fractional +0.0177, +0.0132, +0.0029 LSB; integer 0, 0, 0 | slow | CI run |
+| spike_shift | within 1 LSB | fractional +0.0074, +0.0022, +0.0024 LSB; integer 0, 0, 0 | fast | CI run |
+| supply_shift | within 1 LSB | fractional +0.0136, +0.0119, +0.0040 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
+| supply_shift | within 1 LSB | fractional -0.0332, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
+| supply_shift | within 1 LSB | fractional +0.0166, +0.0232, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
+| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 80.6 to 81.0 deg (slow) | all three, -40 to 125 C | CI run |
+| core_phase_margin | at least 60 deg | 85.8 to 87.6 deg (typical), 84.9 to 87.0 deg (fast), 86.5 to 88.2 deg (slow); replica loop 77.3 to 84.9 deg | all three, -40 to 125 C | CI run |
+| ptat_startup | within 1 % | within 0.0072 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| vce_max | at most 1.5 V | 1.207 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | model rows, logic rows | | not built yet | | |
 
-The fractional code differs from 128 I_P/I_R by -0.015, -0.025 and +0.005 LSB at 27, -40 and 125 C at the typical corner (CI run). The supply bench's figures are fractional (the count corrected by its residues); the integer code moved by at most one count in the runs above. Under droops the block bench (benches/core_spike.sp, by hand, typical, 27 C) moves I_P / I_R by +0.046 %, against +2.04 % before the select lines got their filtered rails. After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.038 % of its settled value at the typical corner and 27 C and within 0.100 % at the slow corner and -40 C (startup bench by hand).
+The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.018 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, by hand, typical, 27 C) moves I_P / I_R by +0.046 %, against +2.04 % before the select lines got their filtered rails.
 
-The supply bench at the points above was run with two passes per run, the quiet reference being the pass after ROTATE; the committed bench compares first passes only, because a quiet two-pass run showed that pass 2 differs from pass 1 by +0.038 LSB at typical and by up to 0.15 LSB at slow and -40 C (design notes).
+Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand, 10 fixed-seed samples of the core and steering, schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624.
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 
@@ -100,7 +104,7 @@ The transistor benches are plain ngspice decks in benches/, except the supply be
 | Bench | Circuit | Figures |
 |---|---|---|
 | convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, run counts |
-| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
+| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply; a run that stalls in the solver is run once more at reltol 1e-4 | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
 | integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
 | core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
 | startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
@@ -112,8 +116,9 @@ The code error is the count minus 128 times the ratio of the two currents of the
 
 ## CPU time
 
-The first clean-clone `.ci/run` with the supply bench was stopped after 83 minutes on the 8-core machine, against the 45 minutes aimed at. Its convert run at fast and 125 C and five supply points had been ended at their bench time limits, because the supply bench runs the three or four converter runs of a point at once and about 40 of them shared the 8 cores. The limits are now 90 and 110 minutes, and a complete run with them was not made in this session. By the CPU counts below a complete run needs roughly 80 to 90 minutes on 8 cores.
+Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.3 k time points (23.0 k accepted, 1.3 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.5 k to 93.7 k iterations. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
 
-Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 52.6 k time points (45.4 k accepted, 7.2 k rejected) and 194 k Newton iterations (CI run), against the 30 k and 105 k aimed at. The settings that met those counts (24.2 k points, 79 k iterations, codes within 0.003 LSB) stalled at four of the nine corner points with the present core, so the decks keep the 2 ns step limit and reltol 1e-4; the cause and the fix found for it are in the design notes under floating nodes, and `run_counts` stays in signoff/pending. A supply bench run costs about the same as a convert run when quiet and about 1.5 times as much with droops (82 k accepted points and 323 k iterations in a two-pass run).
+Some supply cases stop with "timestep too small" at the looser tolerance (five of 30 in the CI run, two of them at one edge at typical and 27 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
 
-The supply bench needs three runs at the slow and fast corners and four at typical, 30 in all, on top of the nine convert runs, so `.ci/run` is dominated by about 40 converter runs of 8 to 13 CPU minutes each.
+A clean-clone `.ci/run` takes about 80 minutes on this 8-core machine (4803 s for commit b8cc7a0), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
+
