@@ -71,10 +71,7 @@ iinjr 0 b_rep dc 0 ac 0
 .nodeset v(xloop.xunit6.g1)=0 v(xloop.xunit6.g2)=1.7
 .nodeset v(xloop.xunit7.g1)=0 v(xloop.xunit7.g2)=1.7
 .nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7
-* The 1 TOhm shunts stand for junction leakage, as in the converter decks. Without them the
-* operating point at 27 C of the slow and fast corners came only from the transient fallback,
-* with the replica loop in another state (replica margin 95 and 106 deg against about 80).
-.option itl1=2000 itl2=500 rshunt=1e12
+.option itl1=2000 itl2=500
 
 .control
 save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)

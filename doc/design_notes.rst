@@ -132,14 +132,29 @@ Loop benches without a converged operating point at 27 C
    105.8 deg against 77 to 85 deg at the other points, so the replica loop
    sat in another state. Cause: neither deck had the 1 TOhm shunts of the
    converter decks, which give every node a path while the solver searches.
-   Fix: rshunt=1e12 in both decks. The slow 27 C integrator point then
+   Attempt: rshunt=1e12 in both decks. The slow 27 C integrator point then
    converged directly (80.6 deg), and core_loop at slow and fast 27 C
    converged without the fallback, with replica margins of 79.5 and
    83.0 deg and main margins of 87.7 and 86.3 deg; the other points gave
-   the margins of the CI run to 0.1 deg. Runs: the CI decks of those points
-   by hand with the option, then ``signoff sim signoff/gimslope.toml
-   integrator_loop --corner C`` and ``core_loop --corner C`` at the three
-   corners.
+   the margins of the CI run to 0.1 deg. But in the clean-clone
+   ``.ci/run`` of commit 9898f95 the core_loop operating point at slow and
+   125 C then failed (the transient fallback stopped with "timestep too
+   small"), where the deck without shunts had given 86.5 deg, so the
+   core_loop deck went back to no shunts: its row is met at all nine
+   points, and the replica margins at slow and fast 27 C still come from
+   the fallback's state. And with the shunts the
+   integrator_loop operating point at slow and 125 C no longer converged:
+   the temperature sweep from 27 C completed, and the operating point from
+   its last point as hints failed (without the shunts it had converged
+   there, with an error line from the 27 C start). Before the shunts, three
+   of nine integrator points gave no value; with them, one. Attempts on the
+   slow 27 C deck other than the shunts (gmin 1e-11, reltol 1e-3, more
+   gmin and source steps) did not converge. The slow 125 C point stays in
+   signoff/pending; a remedy to try is hints for every node of the
+   comparator and the level shifters, which the sweep leaves to the solver.
+   Runs: the CI decks of those points by hand with each option, then
+   ``signoff sim signoff/gimslope.toml integrator_loop --corner C`` and
+   ``core_loop --corner C`` at the three corners.
 
 Whole converter
 ---------------
@@ -452,9 +467,10 @@ Benches ended at their time limits in CI
    runs the three or four ngspice processes of a point at once, so about 40
    converter runs shared the 8 cores and each got a fifth of a core; a run of
    10 to 15 CPU minutes then took over an hour. Fix: the limits are 90
-   minutes for convert and 110 for supply. A complete ``.ci/run`` with these
-   limits was not run in this session. Run: ``.ci/run`` on a clean clone,
-   stopped after 83 minutes.
+   minutes for convert and 110 for supply. With them and the faster decks,
+   the clean-clone ``.ci/run`` of commit b8cc7a0 ran every bench to its end
+   in 4803 s. Runs: ``.ci/run`` on a clean clone, stopped after 83 minutes,
+   and the ``.ci/run`` of b8cc7a0.
 
 Crossed corners
 ---------------
