@@ -74,6 +74,7 @@ iinjr 0 b_rep dc 0 ac 0
 .option itl1=2000 itl2=500
 
 .control
+set num_threads=1
 save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)
 op
 

@@ -89,6 +89,9 @@ Itest_vint 0 vint dc 0 ac 0
 .param hint109=0 hint110=0 hint111=0 hint112=0 hint113=0 hint114=0 hint115=0 hint116=0 hint117=0 hint118=0 hint119=0 hint120=0
 .param hint121=0 hint122=0 hint123=0 hint124=0 hint125=0 hint126=0 hint127=0 hint128=0 hint129=0 hint130=0 hint131=0 hint132=0
 .param hint133=0 hint134=0 hint135=0 hint136=0 hint137=0 hint138=0
+.param hint139=0 hint140=0 hint141=0 hint142=0 hint143=0 hint144=0 hint145=0 hint146=0 hint147=0 hint148=0 hint149=0 hint150=0
+.param hint151=0 hint152=0 hint153=0 hint154=0 hint155=0 hint156=0 hint157=0 hint158=0 hint159=0 hint160=0 hint161=0 hint162=0
+.param hint163=0
 .if (hint_run == 0)
 .nodeset v(base)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.11} v(vbe_gate)={vdd-1.11}
 .nodeset v(pcas)={vdd-1.59} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
@@ -119,6 +122,11 @@ Itest_vint 0 vint dc 0 ac 0
 .nodeset v(xloop.xunit7.xshift.left)={vdd} v(xloop.xunit7.xshift.right)=0 v(e7)=0.055
 .nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7 v(xloop.xunit8.sel)=0 v(xloop.xunit8.sel_b)={vdd}
 .nodeset v(xloop.xunit8.xshift.left)={vdd} v(xloop.xunit8.xshift.right)=0 v(e8)=0.055
+.nodeset v(xloop.pi1)={vdd-0.557} v(xloop.pi1v)={vdd-0.556} v(xloop.pi2)={vdd-0.557} v(xloop.pi2v)={vdd-0.556}
+.nodeset v(xloop.tr1)={vdd-0.47} v(xloop.trg)=0.92 v(xloop.enf)={vdd} v(xloop.enf_b)=0 v(xbjt.r1m)=0.0275
+.nodeset v(xsteer.pi)={vdd-0.557} v(xsteer.pk)={vdd-0.557} v(xsteer.pv)={vdd-0.556}
+.nodeset v(xcmp.tail)=0.89 v(xcmp.stage1)=0.98 v(xcmp.load)=1.85 v(xcmp.stage2)={vdd-0.06} v(xcmp.decision)=0
+.nodeset v(xcmp.out_mid)={vdd_logic} v(cmp)={vdd_logic} v(sync)={vdd_logic} v(xsync.net1)=0
 .else
 .nodeset v(base)={hint1} v(e_q2)={hint2} v(c0)={hint3} v(c1)={hint4}
 .nodeset v(c2)={hint5} v(c3)={hint6} v(c4)={hint7} v(c5)={hint8}
@@ -155,10 +163,21 @@ Itest_vint 0 vint dc 0 ac 0
 .nodeset v(xloop.xunit7.xshift.out_mid)={hint129} v(xloop.xunit7.xshift.out_b_mid)={hint130} v(xloop.xunit8.g1)={hint131} v(xloop.xunit8.g2)={hint132}
 .nodeset v(xloop.xunit8.sel)={hint133} v(xloop.xunit8.sel_b)={hint134} v(xloop.xunit8.xshift.left)={hint135} v(xloop.xunit8.xshift.right)={hint136}
 .nodeset v(xloop.xunit8.xshift.out_mid)={hint137} v(xloop.xunit8.xshift.out_b_mid)={hint138}
+.nodeset v(xloop.p1)={hint139} v(xloop.p2)={hint140} v(xloop.x)={hint141} v(xloop.vcas)={hint142}
+.nodeset v(xloop.nb)={hint143} v(xloop.sub)={hint144} v(xloop.rp)={hint145} v(xloop.g_rep)={hint146}
+.nodeset v(xloop.ibr)={hint147} v(xloop.pi1)={hint148} v(xloop.pi1v)={hint149} v(xloop.pi2)={hint150}
+.nodeset v(xloop.pi2v)={hint151} v(xloop.tr1)={hint152} v(xloop.trg)={hint153} v(xloop.enf)={hint154}
+.nodeset v(xloop.enf_b)={hint155} v(xbjt.r1m)={hint156} v(xcmp.tail)={hint157} v(xcmp.stage1)={hint158}
+.nodeset v(xcmp.load)={hint159} v(xcmp.stage2)={hint160} v(xcmp.decision)={hint161} v(xcmp.out_mid)={hint162}
+.nodeset v(xsync.net1)={hint163}
 .endif
 * The 1 TOhm shunts stand for junction leakage, as in the converter decks. Without them the
-* operating point at the slow corner and 27 C did not converge from the first hint set.
-.option itl1=2000 itl2=500 rshunt=1e12
+* operating point at the slow corner and 27 C did not converge from the first hint set (a
+* singular matrix at an internal node of R1). The hinted run away from 27 C has 1e20 Ohm
+* instead: at the slow corner and 125 C the solver did not converge with 1 TOhm even with
+* every node hinted, and reached the off state with 100 TOhm (design notes). The shunts move
+* the current into sum by less than 0.01 %, within the check against the swept point.
+.option itl1=2000 itl2=500 rshunt={hint_run == 0 ? 1e12 : 1e20}
 
 .control
 set num_threads=1
@@ -189,7 +208,12 @@ set hint_nodes = ( base e_q2 c0 c1 c2 c3
 + xloop.xunit6.g1 xloop.xunit6.g2 xloop.xunit6.sel xloop.xunit6.sel_b xloop.xunit6.xshift.left xloop.xunit6.xshift.right
 + xloop.xunit6.xshift.out_mid xloop.xunit6.xshift.out_b_mid xloop.xunit7.g1 xloop.xunit7.g2 xloop.xunit7.sel xloop.xunit7.sel_b
 + xloop.xunit7.xshift.left xloop.xunit7.xshift.right xloop.xunit7.xshift.out_mid xloop.xunit7.xshift.out_b_mid xloop.xunit8.g1 xloop.xunit8.g2
-+ xloop.xunit8.sel xloop.xunit8.sel_b xloop.xunit8.xshift.left xloop.xunit8.xshift.right xloop.xunit8.xshift.out_mid xloop.xunit8.xshift.out_b_mid )
++ xloop.xunit8.sel xloop.xunit8.sel_b xloop.xunit8.xshift.left xloop.xunit8.xshift.right xloop.xunit8.xshift.out_mid xloop.xunit8.xshift.out_b_mid
++ xloop.p1 xloop.p2 xloop.x xloop.vcas xloop.nb xloop.sub
++ xloop.rp xloop.g_rep xloop.ibr xloop.pi1 xloop.pi1v xloop.pi2
++ xloop.pi2v xloop.tr1 xloop.trg xloop.enf xloop.enf_b xbjt.r1m
++ xcmp.tail xcmp.stage1 xcmp.load xcmp.stage2 xcmp.decision xcmp.out_mid
++ xsync.net1 )
 if $temp ne 27
   if $temp gt 27
     dc temp 27 $temp 1

@@ -61,6 +61,7 @@ rsum sum sum_src 10k
 .option rshunt=1e10 trtol=1
 
 .control
+set num_threads=1
 save v(e_q2) i(vsum) i(vicore) i(visteer) i(viint) i(vicmp) v(base) v(c_rep) v(c0) v(e0) v(c1) v(e1) v(c2) v(e2) v(c3) v(e3) v(c4) v(e4) v(c5) v(e5) v(c6) v(e6) v(c7) v(e7) v(c8) v(e8)
 tran 20n 610u 0 0.2u
 

@@ -11,7 +11,9 @@ set config signoff/gimslope.toml
 set out [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/crossed"}]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set spiceinit [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]
-set slots 2
+set slots 3
+# CPU seconds that one ngspice rerun may take; a run that crawls is stopped and failed
+set cpu_limit 2700
 
 # corners as the locked file sets them
 set process {slow ss fast ff}
@@ -157,7 +159,8 @@ dict for {bench spec} $benches {
             dict set problems "$bench $case" $message
             continue
         }
-        lappend rerun_jobs [list "$bench.$case" $folder "cd $folder && ngspice -b run.sp > run.log 2>&1"]
+        lappend rerun_jobs [list "$bench.$case" $folder \
+            "ulimit -t $cpu_limit; cd $folder && ngspice -b run.sp > run.log 2>&1"]
     }
 }
 set rerun_codes [run_jobs $rerun_jobs]
@@ -186,7 +189,9 @@ dict for {bench spec} $benches {
         } else {
             set folder [file join $out crossed $bench.$case]
             set code [dict get $rerun_codes "$bench.$case"]
-            if {$code != 0} {
+            if {$code == 152 || $code == 137} {
+                set result "FAIL stopped at its limit of $cpu_limit CPU seconds, see $folder/run.log"
+            } elseif {$code != 0} {
                 set result "FAIL ngspice exit code $code, see $folder/run.log"
             } elseif {[catch {read_figures [file join $folder run.log] $names} figures]} {
                 set result "FAIL $figures"

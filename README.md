@@ -69,7 +69,7 @@ Every figure below is from schematic simulation (no layout is drawn yet) with ju
 | supply_shift | within 1 LSB | fractional +0.0136, +0.0119, +0.0040 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
 | supply_shift | within 1 LSB | fractional -0.0332, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
 | supply_shift | within 1 LSB | fractional +0.0166, +0.0232, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
-| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0 and 80.6 deg at -40 and 27 C (slow); not measured at slow and 125 C, where the bench's operating point does not converge (signoff/pending) | all three, -40 to 125 C | CI run |
+| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C --at temp=T` by hand at all nine points on the present deck |
 | core_phase_margin | at least 60 deg | 85.8 to 87.6 deg (typical), 84.9 to 87.0 deg (fast), 86.5 to 88.2 deg (slow); replica loop 77.3 to 85.0 deg, except 94.5 and 105.8 deg at slow and fast 27 C, where the operating point came from the transient fallback (design notes) | all three, -40 to 125 C | clean-clone `.ci/run` of b8cc7a0, whose core_loop deck is the present one |
 | ptat_startup | within 1 % | within 0.0072 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.207 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
