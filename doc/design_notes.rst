@@ -156,6 +156,34 @@ Loop benches without a converged operating point at 27 C
    ``signoff sim signoff/gimslope.toml integrator_loop --corner C`` and
    ``core_loop --corner C`` at the three corners.
 
+Integrator loop at the slow corner and 125 C
+   Symptom: with the 1 TOhm shunts the integrator_loop operating point at
+   slow and 125 C failed (gmin and source stepping both failed), although
+   the temperature sweep from 27 C to 125 C had converged at every step.
+   Cause: the shunts themselves, at that one point. Attempts, each at slow
+   and 125 C by hand: (1) hints for the nodes that the hinted run had
+   left to the solver (the core loop's inner nodes, R1's midpoint, the
+   comparator's stages and the kit buffer), 163 in all: still no
+   operating point; (2) ngspice's transient fallback for the hinted run:
+   it found the off state (0.0003 uA into sum), which the check against
+   the swept current caught; (3) a deck that hinted every node voltage
+   with the sweep's last point: with 1 TOhm shunts it still failed,
+   with 100 TOhm it converged, and with only the hints of attempt (1) it
+   converged without shunts or with 1e20 Ohm, and went to the off state
+   with 100 TOhm. A shunt set by ``.option`` stays through ``reset`` (the
+   ``option`` command and ``unset`` did not remove it), and without any
+   shunts the 27 C start at the slow corner failed on a singular matrix
+   at an internal node of R1. Fix: ``rshunt`` follows the run,
+   ``{hint_run == 0 ? 1e12 : 1e20}``, so the 27 C start and the sweep keep
+   their shunts and the hinted run away from 27 C has none to speak of,
+   with the hints of attempt (1). All nine points now give a margin:
+   80.3 to 81.5 deg, 80.6 deg at slow and 125 C. The current into sum then
+   differs from the swept one by up to -0.0088 % (slow, -40 C), within the
+   0.01 % that the bench allows before it calls the point another state.
+   Runs: ``signoff sim signoff/gimslope.toml integrator_loop --corner C
+   --at temp=T`` at the nine points, and the decks of the attempts by
+   hand at slow and 125 C.
+
 Whole converter
 ---------------
 
