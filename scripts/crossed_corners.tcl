@@ -11,7 +11,7 @@ set config signoff/gimslope.toml
 set out [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/crossed"}]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set spiceinit [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]
-set slots 3
+set slots 6
 # CPU seconds that one ngspice rerun may take; a run that crawls is stopped and failed
 set cpu_limit 2700
 

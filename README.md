@@ -54,7 +54,7 @@ The supply droops of the digital core reach the core only through the gates of i
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of commit 9898f95 (the decks of the converter, supply and startup benches are the same in b8cc7a0, whose clean-clone run gave the same figures). "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
+Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of commit 50318db (the converter and supply decks are the same in 9898f95 and b8cc7a0, whose clean-clone runs gave the same figures; the startup and core_loop decks have since gained only their one-thread line, and gave the same figures). "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -69,8 +69,8 @@ Every figure below is from schematic simulation (no layout is drawn yet) with ju
 | supply_shift | within 1 LSB | fractional +0.0136, +0.0119, +0.0040 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
 | supply_shift | within 1 LSB | fractional -0.0332, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
 | supply_shift | within 1 LSB | fractional +0.0166, +0.0232, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
-| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | `signoff sim signoff/gimslope.toml integrator_loop --corner C --at temp=T` by hand at all nine points on the present deck |
-| core_phase_margin | at least 60 deg | 85.8 to 87.6 deg (typical), 84.9 to 87.0 deg (fast), 86.5 to 88.2 deg (slow); replica loop 77.3 to 85.0 deg, except 94.5 and 105.8 deg at slow and fast 27 C, where the operating point came from the transient fallback (design notes) | all three, -40 to 125 C | clean-clone `.ci/run` of b8cc7a0, whose core_loop deck is the present one |
+| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | CI run |
+| core_phase_margin | at least 60 deg | 85.8 to 87.6 deg (typical), 84.9 to 87.0 deg (fast), 86.5 to 88.2 deg (slow); replica loop 77.3 to 85.0 deg, except 94.5 and 105.8 deg at slow and fast 27 C, where the operating point came from the transient fallback (design notes) | all three, -40 to 125 C | CI run |
 | ptat_startup | within 1 % | within 0.0072 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.207 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | model rows, logic rows | | not built yet | | |
@@ -120,5 +120,5 @@ Run counts come from `rusage all`, which every converter deck prints after its a
 
 Some supply cases stop with "timestep too small" at the looser tolerance (five of 30 in the CI run, two of them at one edge at typical and 27 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
 
-A clean-clone `.ci/run` takes about 80 minutes on this 8-core machine (4803 s for commit b8cc7a0), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
+A clean-clone `.ci/run` takes about 80 to 85 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
