@@ -127,8 +127,12 @@ rsum sum_src sum 10k
 .nodeset v(xloop.xunit8.xshift.left)={(pos == 8) ? 0 : vdd} v(xloop.xunit8.xshift.right)={(pos == 8) ? vdd : 0}
 
 * 1 TOhm node shunts, as in the converter benches. Without them one mismatch sample had no
-* operating point with I_R into sum. They move mu by 0.004 % at typical, 27 C.
-.option itl1=2000 itl2=500 rshunt=1e12
+* operating point with I_R into sum. They move mu by 0.004 % at typical, 27 C. The final
+* transient away from 27 C starts from the sweep's last point with 1e20 Ohm instead: with
+* 1 TOhm its operating point at ss with bcs passives and 125 C did not converge, as in the
+* integrator_loop bench (design notes).
+.param final_run=0
+.option itl1=2000 itl2=500 rshunt={final_run == 0 ? 1e12 : 1e20}
 
 .control
 set num_threads=1
@@ -232,6 +236,7 @@ if $temp ne 27
     alterparam hint$&index = $&value
     let index = index + 1
   end
+  alterparam final_run = 1
   reset
   optran 1 1 1 0 10u 0
 end
