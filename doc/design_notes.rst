@@ -507,10 +507,12 @@ Crossed corners
 bench at corners that the locked ones leave out: slow and hot, fast and hot
 at 3.0 V, the level shifter at ss, -40 C, 3.6 V with 1.08 V logic, and the
 passives (res, cap and hbt sections) crossed against the transistors (ss
-with bcs at 3.0 V, ff with wcs at 3.6 V, each at -40 and 125 C). Its second
-pass, on the cells of commit b8cc7a0 and with the loop benches before their
-1 TOhm shunts, ran outside CI; it was paused while CI ran and stopped
-before its last cases. All figures are schematic.
+with bcs at 3.0 V, ff with wcs at 3.6 V, each at -40 and 125 C). The table
+is its third pass, run outside CI on the cells and decks of commit 00040fa
+(the mismatch case at ss, bcs, 125 C again on e082d36, see below), with
+one ngspice thread per run and a limit of 2700 CPU seconds on each crossed
+rerun. The mismatch bench has no mismatch samples here, so its nine
+positions agree. All figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -519,59 +521,98 @@ before its last cases. All figures are schematic.
      - Case
      - Figures
    * - core_loop
-     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
-     - phase margin 86.5 and 84.9 deg (replica loop 82.3 and 83.5 deg)
+     - ss, wcs, 3.0 V, -40 and 125 C; ff, bcs, 3.0 V, 125 C; ff, bcs,
+       3.6 V, -40 and 125 C
+     - phase margin 88.2, 86.5, 84.9, 87.0 and 84.9 deg (replica loop
+       77.3, 82.3, 83.5, 85.0 and 83.6 deg)
    * - core_loop
      - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
        125 C
-     - phase margin 86.7, 84.9, 88.3 and 86.5 deg
+     - phase margin 86.7, 84.9, 88.3 and 86.5 deg (replica loop 83.8,
+       82.4, 78.7 and 83.1 deg)
    * - startup
-     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
-     - ptat_error_pct within 0.0072 % and 0.0012 %, vce_max 1.044 and
-       1.020 V, rotate_error_pct 0.032 and 0.004 %
+     - ss, wcs, 3.0 V, -40 and 125 C; ff, bcs, 3.0 V, 125 C; ff, bcs,
+       3.6 V, -40 and 125 C
+     - ptat_error_pct within 0.0004 %, 0.0072 %, 0.0012 %, 0.0007 % and
+       0.0010 %; vce_max 1.152, 1.044, 1.020, 1.207 and 1.167 V
    * - startup
      - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, 125 C
-     - ptat_error_pct within 0.0001 %, 0.0006 % and 0.0037 %, vce_max 1.177,
-       1.093 and 1.130 V, rotate_error_pct 0.067, 0.027 and -0.006 %
+     - ptat_error_pct within 0.0001 %, 0.0006 % and 0.0037 %, vce_max
+       1.177, 1.093 and 1.130 V, rotate_error_pct 0.067, 0.027 and -0.006 %
    * - startup
      - ff with wcs at 3.6 V, -40 C
-     - not judged: the run crawled at 242 us of 610 us (the disable and
-       enable stretch) after 49 CPU minutes and was stopped
+     - ptat_error_pct within 0.0069 %, vce_max 1.177 V, rotate_error_pct
+       0.071 %
    * - integrator_loop
-     - ff, bcs, 3.0 V, 125 C
-     - phase margin 80.1 deg
+     - ss, wcs, 3.0 V, -40 and 125 C; ff, bcs, 3.0 V, 125 C; ff, bcs,
+       3.6 V, -40 and 125 C
+     - phase margin 81.0, 80.6, 80.1, 81.5 and 80.3 deg
    * - integrator_loop
      - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
        125 C
-     - phase margin 80.8, 80.4, 81.8 and 80.5 deg (the ss cases after a
-       failed first operating point at 27 C, the fault that the shunts in
-       the deck have since removed)
+     - phase margin 80.85, 80.4, 81.8 and 80.5 deg; the current into sum
+       differed from the swept one by -0.0098 % at ff with wcs and -40 C,
+       against the 0.01 % that the bench allows
    * - level_up
      - ss, wcs, 3.6 V, 1.08 V logic, -40 C
      - both outputs switch both ways and reach their rails; rise 8.9 ns,
        fall 32.0 ns
    * - level_up
-     - ss, wcs, 3.0 V, 125 C; ff, bcs, 3.0 V, 125 C
-     - rise 10.6 and 5.1 ns, fall 15.1 and 5.7 ns
+     - ss, wcs, 3.0 V, -40 and 125 C; ff, bcs, 3.0 V, 125 C; ff, bcs,
+       3.6 V, -40 and 125 C
+     - rise 7.5, 10.6, 5.1, 3.1 and 4.8 ns; fall 14.0, 15.1, 5.7, 3.5 and
+       5.5 ns
    * - level_up
-     - passives crossed
-     - not run (the pass was stopped)
-   * - mismatch
-     - ss, wcs, 3.0 V, -40 C; ff, bcs, 3.6 V, -40 and 125 C (nominal devices)
-     - I_P / I_R 0.4774, 0.4807 and 0.8393, the same at all nine positions
-   * - mismatch
-     - ss, wcs, 3.0 V, 125 C; ss with bcs at 3.0 V, 125 C; ff, bcs, 3.0 V,
+     - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
        125 C
-     - not judged: the bench's operating point did not converge at the two
-       ss cases, and the ff case ran past its 30 minutes
+     - rise 7.0, 9.9, 3.3 and 5.1 ns; fall 12.9, 14.0, 3.8 and 6.0 ns; every
+       output reaches its rail
    * - mismatch
-     - ss with bcs at -40 C; ff with wcs at -40 and 125 C
-     - not run (the pass was stopped)
+     - ss, wcs, 3.0 V, -40 and 125 C; ff, bcs, 3.0 V, 125 C; ff, bcs,
+       3.6 V, -40 and 125 C
+     - I_P / I_R 0.4774, 0.8264, 0.8394, 0.4807 and 0.8393
+   * - mismatch
+     - ss with bcs at 3.0 V, -40 and 125 C; ff with wcs at 3.6 V, -40 and
+       125 C
+     - I_P / I_R 0.4808, 0.8367, 0.4773 and 0.8297 (the 125 C ss case from
+       the deck of e082d36, below)
 
-No case that completed missed a row. Not judged: startup at ff with wcs,
-3.6 V, -40 C (the run crawled), the mismatch bench at 125 C with the slow
-process and at fast, 3.0 V, 125 C (its operating point and run time), and
-the cases that were not run. The mismatch bench is made for the typical
-corner at 27 C, where ``make corners`` runs it; why its operating point
-fails at 125 C was not looked into. These stay listed in signoff/pending
-under crossed_corners until a complete pass has run.
+No case that finished missed a row: every phase margin is above 77 deg,
+ptat_error_pct within 0.008 %, vce_max at most 1.207 V against 1.5 V,
+and the level shifter switches both ways with its outputs on their rails.
+One line of the pass failed: the mismatch bench at ss with bcs passives
+and 125 C, whose closing transient found no operating point; the bench was
+mended (below) and that case, run again from the mended deck with its
+passives swapped as the script does, gave I_P / I_R = 0.8367.
+
+Start-up at ff with wcs passives, 3.6 V and -40 C
+   The second pass's run of this case (the startup deck then set no thread
+   count, so ngspice used several) crawled at 242 us, after the enable
+   edge at 240 us, and was stopped after 49 CPU minutes. A one-thread run
+   of the same deck to 246 us, saving every node, took 1600 CPU s and
+   101 k time points (40.9 k rejected), 39 k of them in the 6 us after the
+   edge, where the core restarts with its base at 0.96 V and every
+   collector near 0 V, so all units sit in saturation while the loop
+   closes. The third pass's one-thread run finished within its limit and
+   met every row (table). The same deck with ngspice's default trtol in
+   place of 1 stopped at 4.7 us ("timestep too small" in unit 0), so the
+   deck keeps trtol = 1. Runs: the pass's case and copies of its deck by
+   hand.
+
+Mismatch bench away from 27 C
+   Symptom: in the second pass the mismatch bench had no operating point at
+   125 C at the slow corner, with either passives, and at fast, 3.0 V and
+   125 C it ran past signoff's 30 minutes in gmin and source stepping.
+   Cause: its rough hints hold at 27 C only. Fix: away from 27 C each
+   pointer configuration is a temperature sweep from 27 C, where the
+   hints hold and the chain of hints from one configuration to the next
+   stays, to the run's temperature, whose last point is the figure. The
+   check transient at the end then starts from the sweep's last point,
+   and like the integrator_loop bench it does so without the 1 TOhm
+   shunts (1e20 Ohm), because with them its operating point failed at ss
+   with bcs passives and 125 C; the current there then differs from the
+   sweep's by -0.003 %, within the bench's 0.01 %. At typical and 27 C the
+   bench runs as before and gives I_P / I_R = 0.6204232 with and without
+   the change. Runs: ``signoff sim signoff/gimslope.toml mismatch --corner
+   C --at temp=125`` at slow and fast, ``--corner typical``, and the
+   crossed case by hand.
