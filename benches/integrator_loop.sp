@@ -122,11 +122,6 @@ Itest_vint 0 vint dc 0 ac 0
 .nodeset v(xloop.xunit7.xshift.left)={vdd} v(xloop.xunit7.xshift.right)=0 v(e7)=0.055
 .nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7 v(xloop.xunit8.sel)=0 v(xloop.xunit8.sel_b)={vdd}
 .nodeset v(xloop.xunit8.xshift.left)={vdd} v(xloop.xunit8.xshift.right)=0 v(e8)=0.055
-.nodeset v(xloop.pi1)={vdd-0.557} v(xloop.pi1v)={vdd-0.556} v(xloop.pi2)={vdd-0.557} v(xloop.pi2v)={vdd-0.556}
-.nodeset v(xloop.tr1)={vdd-0.47} v(xloop.trg)=0.92 v(xloop.enf)={vdd} v(xloop.enf_b)=0 v(xbjt.r1m)=0.0275
-.nodeset v(xsteer.pi)={vdd-0.557} v(xsteer.pk)={vdd-0.557} v(xsteer.pv)={vdd-0.556}
-.nodeset v(xcmp.tail)=0.89 v(xcmp.stage1)=0.98 v(xcmp.load)=1.85 v(xcmp.stage2)={vdd-0.06} v(xcmp.decision)=0
-.nodeset v(xcmp.out_mid)={vdd_logic} v(cmp)={vdd_logic} v(sync)={vdd_logic} v(xsync.net1)=0
 .else
 .nodeset v(base)={hint1} v(e_q2)={hint2} v(c0)={hint3} v(c1)={hint4}
 .nodeset v(c2)={hint5} v(c3)={hint6} v(c4)={hint7} v(c5)={hint8}
