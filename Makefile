@@ -2,9 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/gimslope.toml
+CORE_CONFIG := signoff/core.toml
 IVERILOG ?= iverilog
 PDK_ROOT ?= /opt/pdk
 IMAGE := build/logic/gimslope_seq.vvp
+LAYOUT := build/layout/core_bjt.gds
+EXTRACTED := build/layout/core_bjt.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNERS := typical slow fast
 CONVERTER_BENCHES := convert supply
 BLOCK_BENCHES := integrator_loop core_loop startup core_spike
@@ -12,9 +16,9 @@ MISMATCH_SAMPLES := 10
 B ?= core_loop
 C ?= typical
 
-.PHONY: all rtl typ bench corners crossed core model logic datasheet check tests smoke pending clean
+.PHONY: all rtl layout typ bench corners crossed core model logic datasheet check tests smoke pending clean
 
-all: rtl
+all: rtl layout
 
 # sequencer image for the ngspice co-simulation
 rtl: $(IMAGE)
@@ -23,17 +27,38 @@ $(IMAGE): rtl/gimslope_seq.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
+# GDS of the drawn core: Magic draws it, KLayout adds the EXTBlock that Magic leaves out.
+# The netlist that the benches simulate is signoff's extraction with selft=0 on every
+# npn13G2, as in the schematic: with self-heating on, the core loop's operating point
+# failed at the slow and fast corners.
+layout: $(LAYOUT) $(EXTRACTED)
+
+$(LAYOUT): layout/core_bjt.tcl layout/add_extblock.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core_bjt.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 && test -s $@ || \
+	  { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no $@"; exit 1; }
+	klayout -b -r layout/add_extblock.py -rd gds=$@
+
+$(EXTRACTED): $(LAYOUT) cells/core_bjt.spice
+	$(SIGNOFF) extract -D extracted= $(CORE_CONFIG) core_bjt --out build/layout/extract --to build/layout/magic
+	sed -E -e '1a * selft=0 added on every npn13g2 by make, as in cells/core_bjt.spice' \
+	  -e '/^X[^ ]* .* npn13g2( |$$)/s/$$/ selft=0/' build/layout/magic/core_bjt.spice > $@
+	@if grep -iE '^X.* npn13g2( |$$)' $@ | grep -v ' selft=0$$'; then \
+	  rm -f $@; echo "make layout: an npn13g2 without selft=0"; exit 1; fi
+
 # whole converter at the typical corner, -40, 27 and 125 C
-typ: rtl
+typ: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner typical
 
 # one bench at one corner, for example make bench B=startup C=slow
-bench: rtl
+bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C)
 
 # every transistor bench at every corner, then the mismatch run of the core
 # and steering; results stay in build/corners
-corners: rtl
+corners: rtl layout
 	@mkdir -p build/corners
 	@status=0; \
 	for corner in $(CORNERS); do \
@@ -52,11 +77,16 @@ corners: rtl
 
 # each block's shortest bench at crossings of process, supply, temperature
 # and passives that the locked corners leave out; not part of CI
-crossed: rtl
+crossed: rtl layout
 	tclsh scripts/crossed_corners.tcl
 
-core:
-	@echo "make core: the layout of the bipolar core is not built yet (see signoff/pending)"; exit 1
+# the drawn core alone: its picture for the docs, then DRC, LVS, extraction and the core
+# loop on the extracted core
+core: layout doc/core_bjt_layout.png
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+doc/core_bjt_layout.png: $(LAYOUT) layout/plot_layout.py
+	klayout -b -r layout/plot_layout.py -rd gds=$(LAYOUT) -rd png=$@
 
 model:
 	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
@@ -85,9 +115,12 @@ pending:
 	@echo "== signoff/pending: unmet figures and parts not built yet"
 	@cat signoff/pending
 
-# the project's test command
-check: rtl tests smoke pending
-	$(SIGNOFF) run $(CONFIG)
+# the project's test command: both configurations run, and either one failing fails it
+check: rtl layout tests smoke pending
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

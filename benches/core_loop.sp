@@ -71,10 +71,19 @@ iinjr 0 b_rep dc 0 ac 0
 .nodeset v(xloop.xunit6.g1)=0 v(xloop.xunit6.g2)=1.7
 .nodeset v(xloop.xunit7.g1)=0 v(xloop.xunit7.g2)=1.7
 .nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7
-.option itl1=2000 itl2=500
+* The 1 TOhm shunts stand for junction leakage, as in the converter decks. At 27 C the slow
+* and fast corners need them: without them the operating point met a singular matrix at R1's
+* middle node, and the transient fallback left the loop with only 9 to 31 dB of gain. At the
+* slow corner and 125 C the solver fails with them, so away from 27 C they are 1e20 Ohm.
+.param shunts=1
+.option itl1=2000 itl2=500 rshunt={shunts == 1 ? 1e12 : 1e20}
 
 .control
 set num_threads=1
+if $temp ne 27
+  alterparam shunts=0
+  reset
+end
 save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)
 op
 

@@ -90,8 +90,7 @@ Itest_vint 0 vint dc 0 ac 0
 .param hint121=0 hint122=0 hint123=0 hint124=0 hint125=0 hint126=0 hint127=0 hint128=0 hint129=0 hint130=0 hint131=0 hint132=0
 .param hint133=0 hint134=0 hint135=0 hint136=0 hint137=0 hint138=0
 .param hint139=0 hint140=0 hint141=0 hint142=0 hint143=0 hint144=0 hint145=0 hint146=0 hint147=0 hint148=0 hint149=0 hint150=0
-.param hint151=0 hint152=0 hint153=0 hint154=0 hint155=0 hint156=0 hint157=0 hint158=0 hint159=0 hint160=0 hint161=0 hint162=0
-.param hint163=0
+.param hint151=0 hint152=0 hint153=0
 .if (hint_run == 0)
 .nodeset v(base)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.11} v(vbe_gate)={vdd-1.11}
 .nodeset v(pcas)={vdd-1.59} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
@@ -137,34 +136,32 @@ Itest_vint 0 vint dc 0 ac 0
 .nodeset v(xsteer.pk)={hint45} v(xsteer.pv)={hint46} v(xint.fold_out)={hint47} v(xint.fold_ref)={hint48}
 .nodeset v(xint.mirror)={hint49} v(xint.ncas)={hint50} v(xint.pbias)={hint51} v(xint.pcas)={hint52}
 .nodeset v(xint.sink_out)={hint53} v(xint.sink_ref)={hint54} v(xint.tail)={hint55} v(xint.vcm_foot)={hint56}
-.nodeset v(xbjt.xq0.s1)={hint57} v(xbjt.xq1.s1)={hint58} v(xbjt.xq2.s1)={hint59} v(xbjt.xq3.s1)={hint60}
-.nodeset v(xbjt.xq4.s1)={hint61} v(xbjt.xq5.s1)={hint62} v(xbjt.xq6.s1)={hint63} v(xbjt.xq7.s1)={hint64}
-.nodeset v(xbjt.xq8.s1)={hint65} v(xbjt.xqrep.s1)={hint66} v(xloop.xunit0.g1)={hint67} v(xloop.xunit0.g2)={hint68}
-.nodeset v(xloop.xunit0.sel)={hint69} v(xloop.xunit0.sel_b)={hint70} v(xloop.xunit0.xshift.left)={hint71} v(xloop.xunit0.xshift.right)={hint72}
-.nodeset v(xloop.xunit0.xshift.out_mid)={hint73} v(xloop.xunit0.xshift.out_b_mid)={hint74} v(xloop.xunit1.g1)={hint75} v(xloop.xunit1.g2)={hint76}
-.nodeset v(xloop.xunit1.sel)={hint77} v(xloop.xunit1.sel_b)={hint78} v(xloop.xunit1.xshift.left)={hint79} v(xloop.xunit1.xshift.right)={hint80}
-.nodeset v(xloop.xunit1.xshift.out_mid)={hint81} v(xloop.xunit1.xshift.out_b_mid)={hint82} v(xloop.xunit2.g1)={hint83} v(xloop.xunit2.g2)={hint84}
-.nodeset v(xloop.xunit2.sel)={hint85} v(xloop.xunit2.sel_b)={hint86} v(xloop.xunit2.xshift.left)={hint87} v(xloop.xunit2.xshift.right)={hint88}
-.nodeset v(xloop.xunit2.xshift.out_mid)={hint89} v(xloop.xunit2.xshift.out_b_mid)={hint90} v(xloop.xunit3.g1)={hint91} v(xloop.xunit3.g2)={hint92}
-.nodeset v(xloop.xunit3.sel)={hint93} v(xloop.xunit3.sel_b)={hint94} v(xloop.xunit3.xshift.left)={hint95} v(xloop.xunit3.xshift.right)={hint96}
-.nodeset v(xloop.xunit3.xshift.out_mid)={hint97} v(xloop.xunit3.xshift.out_b_mid)={hint98} v(xloop.xunit4.g1)={hint99} v(xloop.xunit4.g2)={hint100}
-.nodeset v(xloop.xunit4.sel)={hint101} v(xloop.xunit4.sel_b)={hint102} v(xloop.xunit4.xshift.left)={hint103} v(xloop.xunit4.xshift.right)={hint104}
-.nodeset v(xloop.xunit4.xshift.out_mid)={hint105} v(xloop.xunit4.xshift.out_b_mid)={hint106} v(xloop.xunit5.g1)={hint107} v(xloop.xunit5.g2)={hint108}
-.nodeset v(xloop.xunit5.sel)={hint109} v(xloop.xunit5.sel_b)={hint110} v(xloop.xunit5.xshift.left)={hint111} v(xloop.xunit5.xshift.right)={hint112}
-.nodeset v(xloop.xunit5.xshift.out_mid)={hint113} v(xloop.xunit5.xshift.out_b_mid)={hint114} v(xloop.xunit6.g1)={hint115} v(xloop.xunit6.g2)={hint116}
-.nodeset v(xloop.xunit6.sel)={hint117} v(xloop.xunit6.sel_b)={hint118} v(xloop.xunit6.xshift.left)={hint119} v(xloop.xunit6.xshift.right)={hint120}
-.nodeset v(xloop.xunit6.xshift.out_mid)={hint121} v(xloop.xunit6.xshift.out_b_mid)={hint122} v(xloop.xunit7.g1)={hint123} v(xloop.xunit7.g2)={hint124}
-.nodeset v(xloop.xunit7.sel)={hint125} v(xloop.xunit7.sel_b)={hint126} v(xloop.xunit7.xshift.left)={hint127} v(xloop.xunit7.xshift.right)={hint128}
-.nodeset v(xloop.xunit7.xshift.out_mid)={hint129} v(xloop.xunit7.xshift.out_b_mid)={hint130} v(xloop.xunit8.g1)={hint131} v(xloop.xunit8.g2)={hint132}
-.nodeset v(xloop.xunit8.sel)={hint133} v(xloop.xunit8.sel_b)={hint134} v(xloop.xunit8.xshift.left)={hint135} v(xloop.xunit8.xshift.right)={hint136}
-.nodeset v(xloop.xunit8.xshift.out_mid)={hint137} v(xloop.xunit8.xshift.out_b_mid)={hint138}
-.nodeset v(xloop.p1)={hint139} v(xloop.p2)={hint140} v(xloop.x)={hint141} v(xloop.vcas)={hint142}
-.nodeset v(xloop.nb)={hint143} v(xloop.sub)={hint144} v(xloop.rp)={hint145} v(xloop.g_rep)={hint146}
-.nodeset v(xloop.ibr)={hint147} v(xloop.pi1)={hint148} v(xloop.pi1v)={hint149} v(xloop.pi2)={hint150}
-.nodeset v(xloop.pi2v)={hint151} v(xloop.tr1)={hint152} v(xloop.trg)={hint153} v(xloop.enf)={hint154}
-.nodeset v(xloop.enf_b)={hint155} v(xbjt.r1m)={hint156} v(xcmp.tail)={hint157} v(xcmp.stage1)={hint158}
-.nodeset v(xcmp.load)={hint159} v(xcmp.stage2)={hint160} v(xcmp.decision)={hint161} v(xcmp.out_mid)={hint162}
-.nodeset v(xsync.net1)={hint163}
+.nodeset v(xloop.xunit0.g1)={hint57} v(xloop.xunit0.g2)={hint58}
+.nodeset v(xloop.xunit0.sel)={hint59} v(xloop.xunit0.sel_b)={hint60} v(xloop.xunit0.xshift.left)={hint61} v(xloop.xunit0.xshift.right)={hint62}
+.nodeset v(xloop.xunit0.xshift.out_mid)={hint63} v(xloop.xunit0.xshift.out_b_mid)={hint64} v(xloop.xunit1.g1)={hint65} v(xloop.xunit1.g2)={hint66}
+.nodeset v(xloop.xunit1.sel)={hint67} v(xloop.xunit1.sel_b)={hint68} v(xloop.xunit1.xshift.left)={hint69} v(xloop.xunit1.xshift.right)={hint70}
+.nodeset v(xloop.xunit1.xshift.out_mid)={hint71} v(xloop.xunit1.xshift.out_b_mid)={hint72} v(xloop.xunit2.g1)={hint73} v(xloop.xunit2.g2)={hint74}
+.nodeset v(xloop.xunit2.sel)={hint75} v(xloop.xunit2.sel_b)={hint76} v(xloop.xunit2.xshift.left)={hint77} v(xloop.xunit2.xshift.right)={hint78}
+.nodeset v(xloop.xunit2.xshift.out_mid)={hint79} v(xloop.xunit2.xshift.out_b_mid)={hint80} v(xloop.xunit3.g1)={hint81} v(xloop.xunit3.g2)={hint82}
+.nodeset v(xloop.xunit3.sel)={hint83} v(xloop.xunit3.sel_b)={hint84} v(xloop.xunit3.xshift.left)={hint85} v(xloop.xunit3.xshift.right)={hint86}
+.nodeset v(xloop.xunit3.xshift.out_mid)={hint87} v(xloop.xunit3.xshift.out_b_mid)={hint88} v(xloop.xunit4.g1)={hint89} v(xloop.xunit4.g2)={hint90}
+.nodeset v(xloop.xunit4.sel)={hint91} v(xloop.xunit4.sel_b)={hint92} v(xloop.xunit4.xshift.left)={hint93} v(xloop.xunit4.xshift.right)={hint94}
+.nodeset v(xloop.xunit4.xshift.out_mid)={hint95} v(xloop.xunit4.xshift.out_b_mid)={hint96} v(xloop.xunit5.g1)={hint97} v(xloop.xunit5.g2)={hint98}
+.nodeset v(xloop.xunit5.sel)={hint99} v(xloop.xunit5.sel_b)={hint100} v(xloop.xunit5.xshift.left)={hint101} v(xloop.xunit5.xshift.right)={hint102}
+.nodeset v(xloop.xunit5.xshift.out_mid)={hint103} v(xloop.xunit5.xshift.out_b_mid)={hint104} v(xloop.xunit6.g1)={hint105} v(xloop.xunit6.g2)={hint106}
+.nodeset v(xloop.xunit6.sel)={hint107} v(xloop.xunit6.sel_b)={hint108} v(xloop.xunit6.xshift.left)={hint109} v(xloop.xunit6.xshift.right)={hint110}
+.nodeset v(xloop.xunit6.xshift.out_mid)={hint111} v(xloop.xunit6.xshift.out_b_mid)={hint112} v(xloop.xunit7.g1)={hint113} v(xloop.xunit7.g2)={hint114}
+.nodeset v(xloop.xunit7.sel)={hint115} v(xloop.xunit7.sel_b)={hint116} v(xloop.xunit7.xshift.left)={hint117} v(xloop.xunit7.xshift.right)={hint118}
+.nodeset v(xloop.xunit7.xshift.out_mid)={hint119} v(xloop.xunit7.xshift.out_b_mid)={hint120} v(xloop.xunit8.g1)={hint121} v(xloop.xunit8.g2)={hint122}
+.nodeset v(xloop.xunit8.sel)={hint123} v(xloop.xunit8.sel_b)={hint124} v(xloop.xunit8.xshift.left)={hint125} v(xloop.xunit8.xshift.right)={hint126}
+.nodeset v(xloop.xunit8.xshift.out_mid)={hint127} v(xloop.xunit8.xshift.out_b_mid)={hint128}
+.nodeset v(xloop.p1)={hint129} v(xloop.p2)={hint130} v(xloop.x)={hint131} v(xloop.vcas)={hint132}
+.nodeset v(xloop.nb)={hint133} v(xloop.sub)={hint134} v(xloop.rp)={hint135} v(xloop.g_rep)={hint136}
+.nodeset v(xloop.ibr)={hint137} v(xloop.pi1)={hint138} v(xloop.pi1v)={hint139} v(xloop.pi2)={hint140}
+.nodeset v(xloop.pi2v)={hint141} v(xloop.tr1)={hint142} v(xloop.trg)={hint143} v(xloop.enf)={hint144}
+.nodeset v(xloop.enf_b)={hint145} v(xbjt.r1m)={hint146} v(xcmp.tail)={hint147} v(xcmp.stage1)={hint148}
+.nodeset v(xcmp.load)={hint149} v(xcmp.stage2)={hint150} v(xcmp.decision)={hint151} v(xcmp.out_mid)={hint152}
+.nodeset v(xsync.net1)={hint153}
 .endif
 * The 1 TOhm shunts stand for junction leakage, as in the converter decks. Without them the
 * operating point at the slow corner and 27 C did not converge from the first hint set (a
@@ -190,8 +187,7 @@ set hint_nodes = ( base e_q2 c0 c1 c2 c3
 + xsteer.ip xsteer.ir xsteer.nb1 xsteer.ncas xsteer.nim xsteer.nin
 + xsteer.nom xsteer.pi xsteer.pk xsteer.pv xint.fold_out xint.fold_ref
 + xint.mirror xint.ncas xint.pbias xint.pcas xint.sink_out xint.sink_ref
-+ xint.tail xint.vcm_foot xbjt.xq0.s1 xbjt.xq1.s1 xbjt.xq2.s1 xbjt.xq3.s1
-+ xbjt.xq4.s1 xbjt.xq5.s1 xbjt.xq6.s1 xbjt.xq7.s1 xbjt.xq8.s1 xbjt.xqrep.s1
++ xint.tail xint.vcm_foot
 + xloop.xunit0.g1 xloop.xunit0.g2 xloop.xunit0.sel xloop.xunit0.sel_b xloop.xunit0.xshift.left xloop.xunit0.xshift.right
 + xloop.xunit0.xshift.out_mid xloop.xunit0.xshift.out_b_mid xloop.xunit1.g1 xloop.xunit1.g2 xloop.xunit1.sel xloop.xunit1.sel_b
 + xloop.xunit1.xshift.left xloop.xunit1.xshift.right xloop.xunit1.xshift.out_mid xloop.xunit1.xshift.out_b_mid xloop.xunit2.g1 xloop.xunit2.g2

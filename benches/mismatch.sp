@@ -65,8 +65,7 @@ rsum sum_src sum 10k
 .param hint_run=0
 .param hint1=0 hint2=0 hint3=0 hint4=0 hint5=0 hint6=0 hint7=0 hint8=0 hint9=0 hint10=0 hint11=0 hint12=0 hint13=0
 .param hint14=0 hint15=0 hint16=0 hint17=0 hint18=0 hint19=0 hint20=0 hint21=0 hint22=0 hint23=0 hint24=0 hint25=0 hint26=0
-.param hint27=0 hint28=0 hint29=0 hint30=0 hint31=0 hint32=0 hint33=0 hint34=0 hint35=0 hint36=0 hint37=0 hint38=0 hint39=0
-.param hint40=0 hint41=0 hint42=0 hint43=0 hint44=0 hint45=0 hint46=0
+.param hint27=0 hint28=0 hint29=0 hint30=0 hint31=0 hint32=0 hint33=0 hint34=0 hint35=0 hint36=0
 .if (hint_run == 0)
 .nodeset v(base)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.11} v(vbe_gate)={vdd-1.11}
 .nodeset v(pcas)={vdd-1.59} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
@@ -79,11 +78,9 @@ rsum sum_src sum 10k
 .nodeset v(xloop.x)={hint11} v(xloop.vcas)={hint12} v(xloop.nb)={hint13} v(xloop.sub)={hint14} v(xloop.p1)={hint15}
 .nodeset v(xloop.p2)={hint16} v(xloop.g_rep)={hint17} v(xloop.ibr)={hint18} v(xloop.rp)={hint19} v(xloop.trg)={hint20}
 .nodeset v(xloop.tr1)={hint21} v(xsteer.nin)={hint22} v(xsteer.ncas)={hint23} v(xsteer.nim)={hint24} v(xsteer.nom)={hint25}
-.nodeset v(xsteer.nb1)={hint26} v(xsteer.pi)={hint27} v(xsteer.pk)={hint28} v(xsteer.pv)={hint29} v(xbjt.xq0.s1)={hint30}
-.nodeset v(xbjt.xq1.s1)={hint31} v(xbjt.xq2.s1)={hint32} v(xbjt.xq3.s1)={hint33} v(xbjt.xq4.s1)={hint34} v(xbjt.xq5.s1)={hint35}
-.nodeset v(xbjt.xq6.s1)={hint36} v(xbjt.xq7.s1)={hint37} v(xbjt.xq8.s1)={hint38} v(xbjt.xqrep.s1)={hint39}
-.nodeset v(xloop.pi1)={hint40} v(xloop.pi1v)={hint41} v(xloop.pi2)={hint42} v(xloop.pi2v)={hint43}
-.nodeset v(xloop.enf)={hint44} v(xloop.enf_b)={hint45} v(xbjt.r1m)={hint46}
+.nodeset v(xsteer.nb1)={hint26} v(xsteer.pi)={hint27} v(xsteer.pk)={hint28} v(xsteer.pv)={hint29}
+.nodeset v(xloop.pi1)={hint30} v(xloop.pi1v)={hint31} v(xloop.pi2)={hint32} v(xloop.pi2v)={hint33}
+.nodeset v(xloop.enf)={hint34} v(xloop.enf_b)={hint35} v(xbjt.r1m)={hint36}
 .endif
 .nodeset v(xsteer.ip)=1.84 v(xsteer.ir)={ip_on ? 1.68 : 1.78} v(xsteer.dump_p)={ip_on ? 0.19 : 1.84}
 .nodeset v(xsteer.dump_r)={ip_on ? 1.69 : vdd} v(xsteer.dr1)={ip_on ? vdd - 0.66 : vdd} v(xsteer.dp1)={ip_on ? 0.08 : 0.81}
@@ -151,8 +148,7 @@ let current_min_ua = 1e3
 set hint_nodes = ( base e_q2 ptat_gate vbe_gate pcas c_rep b_rep ibias_int
 + ibias_cmp sum xloop.x xloop.vcas xloop.nb xloop.sub xloop.p1 xloop.p2
 + xloop.g_rep xloop.ibr xloop.rp xloop.trg xloop.tr1 xsteer.nin xsteer.ncas xsteer.nim
-+ xsteer.nom xsteer.nb1 xsteer.pi xsteer.pk xsteer.pv xbjt.xq0.s1 xbjt.xq1.s1 xbjt.xq2.s1
-+ xbjt.xq3.s1 xbjt.xq4.s1 xbjt.xq5.s1 xbjt.xq6.s1 xbjt.xq7.s1 xbjt.xq8.s1 xbjt.xqrep.s1
++ xsteer.nom xsteer.nb1 xsteer.pi xsteer.pk xsteer.pv
 + xloop.pi1 xloop.pi1v xloop.pi2 xloop.pi2v xloop.enf xloop.enf_b xbjt.r1m )
 
 * Away from 27 C each configuration is a temperature sweep from 27 C, where the hints hold,

@@ -115,13 +115,10 @@ xcdp ptat_gate vdd cap_cmim w=18.26u l=18.26u
 xcdv vbe_gate vdd cap_cmim w=25.82u l=25.82u
 xcdc pcas vdd cap_cmim w=18.26u l=18.26u
 xcdn vcas vss cap_cmim w=18.26u l=18.26u
-* estimated wire loads
+* estimated wire loads; base, e_q2 and c_rep get theirs from the extracted core_bjt
 cwire_x x vss 20f
-cwire_base base vss 20f
-cwire_eq2 e_q2 vss 20f
 cwire_ptat ptat_gate vss 50f
 cwire_vbe vbe_gate vss 40f
 cwire_pcas pcas vss 40f
 cwire_vcas vcas vss 20f
-cwire_c_rep c_rep vss 5f
 .ends core_loop

@@ -32,6 +32,5 @@ xme2 e sel_b e_q2 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u 
 * leakage alone. Minimum, it only holds an idle node.
 xmcoff c enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire load
-cwire_c c vss 5f
+* no wire load on c: the collector's wiring is in the extracted core_bjt
 .ends core_unit

@@ -616,3 +616,109 @@ Mismatch bench away from 27 C
    the change. Runs: ``signoff sim signoff/gimslope.toml mismatch --corner
    C --at temp=125`` at slow and fast, ``--corner typical``, and the
    crossed case by hand.
+
+Drawn core
+----------
+
+core_bjt is drawn by layout/core_bjt.tcl in Magic. The npn13G2 units are the
+kit's own cell from sg13g2_pr.gds, read with ``gds readonly true``, and the
+rppd units come from Magic's generator with ``bar 0``, no guard ring of their
+own and no M2 on the heads. ``make layout`` writes build/layout/core_bjt.gds
+and adds the EXTBlock layer around each rppd body with
+layout/add_extblock.py, because Magic writes rppd without it. The core is
+58.1 um by 112.8 um (6635 um2).
+
+The nine units sit on a 7.1 um by 7.6 um pitch, in the array of the
+schematic (top row first)::
+
+   q0 q5 q6
+   q7 q4 q1
+   q2 q3 q8
+
+Each column carries six M3 tracks over its units: three over the emitter
+plates (-0.6, 0 and +0.6 um from the unit's centre) and three to the right
+of them (+1.5, +2.1 and +2.7 um) for the collectors. The unit in the bottom,
+middle and top row takes the first, second and third track of each set. A
+via stack joins a unit to its own two tracks, and every track runs the full
+height from the bottom edge, where the port is, to just above the top row.
+So every collector and every emitter wire has the same length and the same
+neighbours' spacing wherever its unit sits, and no unit's wire passes over
+another unit's via. The base strips drop on M1 to a bus under each row, and
+the three buses meet on a spine left of the array. The replica unit sits
+right of the bottom row, outside the array, with its emitter on the
+substrate ring.
+
+The resistor string is one array of 28 rppd units of 0.8 um by 83.7 um on a
+2 um pitch above the transistors: a dummy at each end, both heads on vss,
+and the 26 units between. R1 takes units 8 and 17 of the 26, which sit
+symmetrically about the array's centre, and R2 takes the other 24 in order,
+so both resistors have the same centroid and see the same gradient. R2's
+units are joined by M1 at alternate ends. The two links that pass over an
+R1 unit go on M2, and so does R1's own link at the top. Each link carries
+the schematic's net name (r2m0 to r2m22, r1m), so that the extracted
+netlist keeps the names that the decks probe. The base and e_q2 leave the
+string's bottom heads in the channel between the top row and the string.
+One substrate ring of p+ with a row of contacts surrounds the whole core,
+and its M1 is the vss port. Every port is labelled on M3 at the bottom
+edge, except vss on the ring.
+
+Extraction (``signoff run signoff/core.toml``, the pex check) gives 433 fF
+of wiring capacitance in all. The base carries about 11 fF to vss, and
+adjacent collector tracks about 3.4 fF to each other. The wire loads that
+the schematic had put on the core's nets (base, e_q2 and c_rep in
+core_loop, and each unit's collector in core_unit) were removed, because
+the extraction now gives them.
+
+pSD space between the units
+   Symptom: the first drawn core had seven pSD.b errors (pSD space 0.31 um)
+   in the KLayout deck. Cause: on a 7.0 um column pitch the kit cells' pSD
+   rings came 0.30 um apart. Fix: a 7.1 um pitch. Run: ``signoff run
+   signoff/core.toml --only drc,lvs,pex``.
+
+Hints on the npn13G2's inner node
+   Symptom: with the extracted core, every integrator_loop run stopped
+   with ".nodeset syntax error" on ``v(xbjt.xq0_s1)``. Cause: the deck
+   hinted the substrate node s1 inside the kit's npn13G2 subcircuit
+   (``xbjt.xq0.s1``). signoff renames a hierarchical name under an
+   extracted cell to the flat form (xq0_s1), but the extracted netlist
+   keeps each npn13G2 as a subcircuit call, so that name does not exist.
+   Fix: the ten s1 hints were taken out of integrator_loop.sp and
+   mismatch.sp, and the others renumbered. Run: ``signoff sim
+   signoff/gimslope.toml integrator_loop --corner typical``.
+
+Self-heating back on in the extracted core
+   Symptom: with the first extracted core, the core loop bench found no
+   operating point at the slow and at the fast corner at 27 C. Gmin and
+   source stepping failed, and the transient operating point stopped with
+   "timestep too small" after the VBIC model had warned that its
+   temperature limiting function received NaN. Cause: Magic's netlist
+   calls each npn13G2 with nx=1 alone, so the units ran with the model's
+   default selft=1, the self-heating that the schematic turns off.
+   Fix: ``make layout`` takes signoff's extraction (``signoff extract``)
+   and adds selft=0 to every npn13G2 line, and both configurations
+   simulate that netlist through their ``extracted`` key. signoff checks
+   that it matches the schematic. Runs: ``signoff run signoff/core.toml``
+   (the spec check) before the fix, and ``signoff sim signoff/core.toml
+   core_loop`` at the slow and fast corners after it.
+
+Resistor bodies as floating nets
+   The extraction gives each rppd body a net of its own, with about 11 fF
+   to vss and no device on it, so that capacitance loads nothing. The
+   kit's rppd model already puts the body's area and edge capacitance on
+   both ends of each unit, so it is counted once.
+
+Core loop operating point at 27 C
+   Symptom: at the slow and fast corners and 27 C the core loop bench's
+   operating point came from ngspice's transient fallback, with a loop
+   gain at 10 Hz of only 20.7 and 30.7 dB (schematic, clean-clone CI run
+   of commit 50318db) and 9.2 and 29.7 dB (extracted core), against 77 to
+   88 dB at every other point. The phase margins were met, but they were
+   read in that state. Cause: gmin stepping met a singular matrix at R1's
+   middle node (xbjt.r1m), and this deck was the only one without shunts.
+   1 TOhm shunts fixed 27 C, but then the slow corner at 125 C failed to
+   converge, and 10 TOhm or 100 TOhm failed one case or the other. Fix: the
+   shunts are 1 TOhm at 27 C and 1e20 Ohm elsewhere (an alterparam and a
+   reset before the operating point), as in the integrator bench. Every
+   point now converges by gmin stepping. Runs: the slow and fast 27 C
+   decks by hand with each shunt, then ``signoff sim signoff/core.toml
+   core_loop`` at the three corners.

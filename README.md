@@ -24,7 +24,7 @@ A Brokaw-type core on nine npn13G2 units gives two currents from one loop: the P
 
 | Block | File | Contents |
 |---|---|---|
-| core_bjt | cells/core_bjt.spice | nine npn13G2 units in a 3 x 3 common-centroid array, R1 and R2 from one rppd unit, and a base-current replica |
+| core_bjt | cells/core_bjt.spice, layout/core_bjt.tcl | nine npn13G2 units in a 3 x 3 common-centroid array, R1 and R2 from one rppd unit, and a base-current replica; drawn in Magic |
 | core_unit | cells/core_unit.spice | one unit's switch set: its select level shifter on its own filtered copy of vdd, cascodes to the Q1 and Q2 branches, emitter switches and a collector clamp |
 | core_loop | cells/core_loop.spice | nine core_unit, PMOS mirror loads, loop driver, base-current replica with its cascode, start-up, cascode bias, enable, bias outputs |
 | steering | cells/steering.spice | cascoded mirrors that make I_P and I_R and steer each into the summing node or a dump |
@@ -35,6 +35,21 @@ A Brokaw-type core on nine npn13G2 units gives two currents from one loop: the P
 | gimslope_seq | rtl/gimslope_seq.sv | synchroniser, phase machine, counter, long-mode sum and rotation pointer |
 
 The supply droops of the digital core reach the core only through the gates of its switches. Each unit's select lines therefore come from a level shifter of their own, which runs from a copy of vdd filtered by about 100 kOhm and 0.5 pF. A droop arrives there as a few millivolts, and the edges stay sharp, so a pointer step swaps the units cleanly. The level shifters' outputs break before they make, so no switch pair conducts together, and their latches come up in the input-low state while vdd_logic is still too low to set them. doc/design_notes.rst has the failures behind each of these choices.
+
+## Drawn core
+
+<img src="doc/core_bjt_layout.png" alt="core_bjt layout" width="250" align="right">
+
+core_bjt is drawn, and every bench simulates its extracted netlist. layout/core_bjt.tcl places the kit's npn13G2 cell nine times in the 3 x 3 array of the schematic, with the replica unit beside it, and the 28 rppd units of R1, R2 and two dummies in one string above them. R1's two units sit symmetrically about the string's centre among R2's 24. Every collector and emitter runs to the bottom edge on an M3 track of the same length, and one substrate ring surrounds the core. The design notes give the placement in full.
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 58.1 um x 112.8 um, 6635 um2 | `signoff run signoff/core.toml` (pex) |
+| DRC (kit KLayout deck) | clean | same |
+| LVS (Magic and netgen) | 36 devices and 23 ports match | same |
+| wiring capacitance | 433 fF in all; base 15 fF, each collector 4.8 to 7.6 fF, each emitter 5.2 to 8.0 fF | same, extracted |
+
+The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GDS and the extraction stay in build/.
 
 ## Pins
 
@@ -85,7 +100,7 @@ signoff/pending lists every row and part that is not met or not built, with its 
 
 ## Use
 
-On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13):
+On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout):
 
 | Command | What it does |
 |---|---|
@@ -93,11 +108,13 @@ On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 
 | `make bench B=startup C=slow` | one bench at one corner (every deck's second line names its own command) |
 | `make corners` | every transistor bench at the slow, typical and fast corners, then 10 fixed-seed mismatch samples of the core and steering; logs in build/corners |
 | `make crossed` | each block's shortest bench at the crossed corners of the design notes, outside CI; table in build/crossed |
-| `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` |
+| `make layout` | the GDS of core_bjt (Magic, then KLayout for EXTBlock) and the netlist that the benches simulate; in build/layout |
+| `make core` | the layout picture in doc/, then `signoff run signoff/core.toml`: DRC, LVS, extraction and the core loop on the extracted core at every corner, and the layout fault |
+| `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` on signoff/core.toml and signoff/gimslope.toml |
 | `make tests`, `make smoke`, `make pending` | the parts of `make check` on their own |
-| `make core`, `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
+| `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
 
-The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/gimslope.toml`. Only its last line SIGNOFF PASS is a sign-off. While rows or parts are still open it ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
+The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/core.toml` (the drawn core alone) and `signoff run signoff/gimslope.toml` (the converter), and fails if either fails. Only the last line of each run, SIGNOFF PASS, is a sign-off. While rows or parts are still open a run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
 
 ## Verification
 
