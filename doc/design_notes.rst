@@ -662,9 +662,10 @@ One substrate ring of p+ with a row of contacts surrounds the whole core,
 and its M1 is the vss port. Every port is labelled on M3 at the bottom
 edge, except vss on the ring.
 
-Extraction (``signoff run signoff/core.toml``, the pex check) gives 433 fF
-of wiring capacitance in all. The base carries about 11 fF to vss, and
-adjacent collector tracks about 3.4 fF to each other. The wire loads that
+Extraction (the pex check of ``signoff run signoff/core.toml`` in the
+clean-clone CI run of commit 8e0c330) gives 433 fF of wiring capacitance
+in all. The base carries about 11 fF to vss and 15 fF in all, and adjacent
+collector tracks about 3.4 fF to each other. The wire loads that
 the schematic had put on the core's nets (base, e_q2 and c_rep in
 core_loop, and each unit's collector in core_unit) were removed, because
 the extraction now gives them.

@@ -44,10 +44,12 @@ core_bjt is drawn, and every bench simulates its extracted netlist. layout/core_
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 58.1 um x 112.8 um, 6635 um2 | `signoff run signoff/core.toml` (pex) |
+| size | 58.1 um x 112.8 um, 6635 um2 | `signoff run signoff/core.toml` in the CI run of commit 8e0c330 |
 | DRC (kit KLayout deck) | clean | same |
 | LVS (Magic and netgen) | 36 devices and 23 ports match | same |
 | wiring capacitance | 433 fF in all; base 15 fF, each collector 4.8 to 7.6 fF, each emitter 5.2 to 8.0 fF | same, extracted |
+| core_phase_margin | 85.0 to 88.3 deg over the three corners and -40 to 125 C | CI run of commit 8e0c330, extracted core |
+| layout fault (R2's last link left out) | caught by LVS | same |
 
 The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GDS and the extraction stay in build/.
 
@@ -69,30 +71,30 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is drawn yet) with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `signoff run signoff/gimslope.toml` inside `.ci/run` on a clean clone of commit 50318db (the converter and supply decks are the same in 9898f95 and b8cc7a0, whose clean-clone runs gave the same figures; the startup and core_loop decks have since gained only their one-thread line, and gave the same figures). "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 8e0c330: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named, and say whether the core was schematic or extracted.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
 | code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
-| code | within 2 LSB | -0.016, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
-| code | within 2 LSB | -0.496, 0.335, -0.442 LSB at -40, 27, 125 C | fast | CI run |
+| code | within 2 LSB | -0.017, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
+| code | within 2 LSB | -0.496, 0.331, -0.442 LSB at -40, 27, 125 C | fast | CI run |
 | analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | fractional +0.0066, +0.0023, -0.0024 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
-| spike_shift | within 1 LSB | fractional +0.0177, +0.0132, +0.0029 LSB; integer 0, 0, 0 | slow | CI run |
-| spike_shift | within 1 LSB | fractional +0.0074, +0.0022, +0.0024 LSB; integer 0, 0, 0 | fast | CI run |
-| supply_shift | within 1 LSB | fractional +0.0136, +0.0119, +0.0040 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
-| supply_shift | within 1 LSB | fractional -0.0332, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
-| supply_shift | within 1 LSB | fractional +0.0166, +0.0232, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
+| spike_shift | within 1 LSB | fractional +0.0067, +0.0024, -0.0058 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
+| spike_shift | within 1 LSB | fractional +0.0179, +0.0132, +0.0029 LSB; integer 0, 0, 0 | slow | CI run |
+| spike_shift | within 1 LSB | fractional +0.0076, +0.0043, +0.0011 LSB; integer 0, 0, 0 | fast | CI run |
+| supply_shift | within 1 LSB | fractional +0.0137, +0.0092, +0.0113 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
+| supply_shift | within 1 LSB | fractional -0.0319, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
+| supply_shift | within 1 LSB | fractional +0.0166, +0.0219, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
 | integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | CI run |
-| core_phase_margin | at least 60 deg | 85.8 to 87.6 deg (typical), 84.9 to 87.0 deg (fast), 86.5 to 88.2 deg (slow); replica loop 77.3 to 85.0 deg, except 94.5 and 105.8 deg at slow and fast 27 C, where the operating point came from the transient fallback (design notes) | all three, -40 to 125 C | CI run |
-| ptat_startup | within 1 % | within 0.0072 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| vce_max | at most 1.5 V | 1.207 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| core_phase_margin | at least 60 deg | 85.9 to 87.7 deg (typical), 85.0 to 87.1 deg (fast), 86.6 to 88.3 deg (slow); replica loop 75.3 to 83.4 deg; loop gain at 10 Hz 75 to 88 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
+| ptat_startup | within 1 % | within 0.0067 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| vce_max | at most 1.5 V | 1.216 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | model rows, logic rows | | not built yet | | |
 
-The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.018 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, by hand, typical, 27 C) moves I_P / I_R by +0.046 %, against +2.04 % before the select lines got their filtered rails.
+The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
 
-Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the present deck, 10 fixed-seed samples of the core and steering, schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624.
+Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
 Crossed corners (`make crossed`, outside CI, schematic): each block's shortest bench at slow and 125 C, fast at 3.0 V and 125 C, level_up at ss, -40 C, 3.6 V with 1.08 V logic, and the passives crossed against the transistors at -40 and 125 C. Every case met its rows: phase margins of at least 77 deg, ptat_error_pct within 0.008 %, vce_max at most 1.207 V, and the level shifter switching both ways onto its rails. One case, the mismatch bench at ss with bcs passives and 125 C, first found no operating point in its closing transient and passed once the bench was mended. The table and the mend are in the design notes.
 
@@ -118,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on these machines. `
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks.
+The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -135,9 +137,9 @@ The code error is the count minus 128 times the ratio of the two currents of the
 
 ## CPU time
 
-Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.3 k time points (23.0 k accepted, 1.3 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.5 k to 93.7 k iterations. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
+Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
 
-Some supply cases stop with "timestep too small" at the looser tolerance (five of 30 in the CI run, two of them at one edge at typical and 27 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
+Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
 
-A clean-clone `.ci/run` takes about 80 to 85 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
+A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
