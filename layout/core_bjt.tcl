@@ -1,4 +1,4 @@
-# core_bjt layout: run by make core as
+# core_bjt layout: run by make layout as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core_bjt.tcl
 # and writes build/layout/core_bjt.gds. All figures are in um on the 5 nm grid.
 
@@ -80,7 +80,6 @@ proc place_npn {name x y} {
 
 # collector: widen the top M1 strip to the right, then M1-M2-M3 at the collector track
 proc collector_tap {x y track} {
-    global track_w
     rect m1 [expr {$x + 0.8}] [expr {$y + 0.98}] [expr {$x + $track + 0.15}] [expr {$y + 1.28}]
     cut via1 [expr {$x + $track}] [expr {$y + 1.13}]
     rect m2 [expr {$x + $track - 0.15}] [expr {$y + 0.98}] [expr {$x + $track + 0.15}] [expr {$y + 1.78}]
@@ -277,11 +276,11 @@ ring_side [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring
 ring_side [expr {$ring_left - $half}] [expr {$ring_top - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
 ring_side [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring_left + $half}] [expr {$ring_top + $half}]
 ring_side [expr {$ring_right - $half}] [expr {$ring_bottom - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
-set c 0.08
-ring_contacts [expr {$ring_left}] [expr {$ring_bottom - $c}] [expr {$ring_right}] [expr {$ring_bottom + $c}]
-ring_contacts [expr {$ring_left}] [expr {$ring_top - $c}] [expr {$ring_right}] [expr {$ring_top + $c}]
-ring_contacts [expr {$ring_left - $c}] [expr {$ring_bottom + 0.3}] [expr {$ring_left + $c}] [expr {$ring_top - 0.3}]
-ring_contacts [expr {$ring_right - $c}] [expr {$ring_bottom + 0.3}] [expr {$ring_right + $c}] [expr {$ring_top - 0.3}]
+set cut_half 0.08
+ring_contacts $ring_left [expr {$ring_bottom - $cut_half}] $ring_right [expr {$ring_bottom + $cut_half}]
+ring_contacts $ring_left [expr {$ring_top - $cut_half}] $ring_right [expr {$ring_top + $cut_half}]
+ring_contacts [expr {$ring_left - $cut_half}] [expr {$ring_bottom + 0.3}] [expr {$ring_left + $cut_half}] [expr {$ring_top - 0.3}]
+ring_contacts [expr {$ring_right - $cut_half}] [expr {$ring_bottom + 0.3}] [expr {$ring_right + $cut_half}] [expr {$ring_top - 0.3}]
 pin vss m1 [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring_left + 2.0}] [expr {$ring_bottom + $half}]
 
 # ---------------------------------------------------------------- write
