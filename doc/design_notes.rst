@@ -500,6 +500,97 @@ Benches ended at their time limits in CI
    in 4803 s. Runs: ``.ci/run`` on a clean clone, stopped after 83 minutes,
    and the ``.ci/run`` of b8cc7a0.
 
+Verification cost
+-----------------
+
+The converter benches were laid out again so that CI fits its time. The runs
+named here are ``signoff sim signoff/gimslope.toml BENCH --corner C --at
+temp=T`` by hand on the extracted core, and the scratch variants of the decks
+that they name, unless a note says otherwise.
+
+Smooth clock stepped over its edges
+   Symptom: with the clock from a B-source with tanh edges and no
+   breakpoints, a convert run at typical and 27 C took 13.1 k time points
+   and 47.7 k iterations against 24.2 k and 78.9 k with the PULSE clock, but
+   the events of the sequencer fell 0.30 to 4.41 ns after the middle of
+   their clock edge (int_en, ref_en and valid at slow and -40 C), where the
+   PULSE clock gives 0.71 ns for every one. The fractional code then moved
+   by +0.027 and -0.027 LSB with step limits of 7 and 4 ns against 5 ns, and
+   a smooth droop source was seen at only 269 of 820 clock edges in the
+   first two passes, because the solver stepped over whole droops. Cause:
+   with no breakpoint the step is set by the truncation error alone, and at
+   trtol 7 a 5 ns step from one quiet stretch to the next passes over a 1 ns
+   edge or a 2 ns droop; the bridges then see the clock where a step ends.
+   Fix: a source of zero amplitude places one breakpoint 1 ns before the
+   middle of every clock edge, where a droop starts. Every event then falls
+   0.71 ns after its edge again, and the convert run at slow and -40 C gives
+   a fractional code of 60.948 against 60.947 for the quiet first pass of the
+   PULSE-clock supply bench. It costs 18.0 k time points and 70.3 k
+   iterations there, about a tenth less than the PULSE clock. A 10 ns step
+   limit without the guard stalled at 43.76 us (typical, 27 C). Runs: the
+   convert deck with each clock and step limit at typical 27 C, and with the
+   guard at slow -40 C; the supply deck with the smooth droops at slow
+   -40 C, whose droop check failed.
+
+SETTLE stays at 256 cycles
+   Symptom: the convert run prints how far the voltage across R1, vcm and
+   the integrator's bias (the ibias_int node) are from their final values at
+   the end of SETTLE. Over the nine points with the smooth clock the voltage
+   across R1 was within 0.006 %, but vcm was 0.046 % off at fast and 125 C
+   and 0.017 % at slow and 27 C, against the 0.01 % that SETTLE's length
+   must meet, and the integrator's bias 0.009 %. Cause: vcm and the
+   integrator's bias follow the integrator's swing, so their final value is
+   extrapolated from the last 3.2 us of SETTLE. At fast and 125 C vcm
+   overshoots to 1.766 V about 18 us after enable and falls back with a time
+   constant near 5 us. At slow and 27 C vcm, the integrator's bias and the
+   voltage across R1 begin to move again about 3 us before SETTLE ends,
+   while the supply current is still falling by about 0.2 uA per us; the
+   start-up node sub and pcas of the core were steady in a block run of the
+   startup deck there, so the cause lies outside the core and was not found.
+   Fix: none yet. SETTLE is not shortened, and the row ``settle`` in
+   signoff/pending holds the figures. Runs: the convert deck with the smooth
+   clock at the nine points, and the startup deck cut at 60 us with more
+   nodes saved at slow 27 C and fast 125 C.
+
+Stalls at level shifter edges
+   Symptom: whole-converter runs stopped with "timestep too small" at steps
+   of 6.25e-21 s, naming an npn13G2: at the enable edge (1.95 us), where
+   int_en rises after SETTLE (27.557 us at typical and 27 C), at the ZERO
+   to INTEGRATE edge (30.87 us at slow and -40 C, 3.6 V) and at pointer
+   steps (49.76 us at slow and -40 C, 3.6 V, and 51.76 us at slow and
+   27 C). In a run with several passes one stall costs the whole point.
+   Every stall sits on an output edge of a level_up. Cause, in part: in
+   ngspice 45 the OSDI devices (every PSP MOS, the rppd resistors) have no
+   convergence test of their own, so the VBIC test of the npn13G2 is the only
+   current test in the circuit. It compares the internal branch currents
+   through 20 to 80 Ohm with reltol of the current plus abstol, which at
+   0.1 nA asks for nanovolts, while every node passes at reltol of its
+   voltage. Any Newton motion left anywhere is therefore caught at the first
+   npn13G2 in the netlist, which is why Q8 (first in the extraction) and Q0
+   (first in the schematic) were named. The node that keeps moving was not
+   found.
+
+   Attempt 1: a hold PMOS on the node between the series PMOS of each
+   level_up output NOR, which has no path to a supply in one state (unit 0's
+   sat at 3.015 V on a 3.297 V rail). The two failing 2.5 us decks at
+   typical and fast 125 C then completed, and so did the pointer step at
+   slow -40 C and a ramp stall at fast -40 C, but at typical 125 C the
+   stall moved to reltol 4e-4, a setting that had passed, and the supply
+   runs at typical 27 C and slow 27 C still stalled at 27.557 and 51.76 us.
+   With the holds the operating points of the noise deck at typical fell
+   back to the transient one. The holds were taken out again.
+   Attempt 2: Gear integration. The one setting that stalled with the holds
+   completed, at about 30 % more iterations; the two supply stalls were not
+   run to their end with it.
+   Attempt 3: abstol 1 nA, a thousandth of the core's branch currents. The
+   supply runs at typical and 27 C and at slow and 27 C passed their stall
+   points (27.557 and 51.76 us). The converter decks take abstol 1 nA, and
+   no bench retries a run. The cause is not fixed, so ``solver_stalls``
+   stays in signoff/pending. Runs: 2.5 us supply decks at typical and fast
+   125 C over ten to eighteen settings each, with and without the holds; the
+   supply deck at typical 27 C and slow 27 C cut after the stall, with each
+   setting.
+
 Crossed corners
 ---------------
 

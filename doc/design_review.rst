@@ -6,8 +6,10 @@ the specification and the plan. Each finding below came with a failing case
 worked through by hand, and the plan was changed before design work began. A
 second reading of the plan added findings 13 to 15. Findings R1 to R7 came from
 a reading of the first landed converter, its benches and waveforms, together
-with converter and block runs at the three corners. No limit was eased for any
-of them.
+with converter and block runs at the three corners. Findings R8 to R13 came
+from a reading of the drawn core, the closed corners and a clean-clone CI run,
+and V1 to V4 from a reading of the cheaper bench layout that answers R8, made
+before that layout was built. No limit was eased for any of them.
 
 The last column names the bench or row that shows the case. Where that bench
 or row is not built yet, the case stands in ``signoff/pending`` under the key
@@ -187,3 +189,83 @@ given.
        before vdd_logic can set the latches, and clamps on the collectors
        while disabled.
      - supply bench, whose spiked run has droops from time zero; design notes
+   * - R8
+     - serious
+     - CI took 86 to 97 minutes on 8 cores, against 120 at most, before the
+       model and the flow were added. The converter runs cost 3.8 M Newton
+       iterations, because every clock period cost about 43 time points
+       whatever the circuit did, and the supply bench ran 30 whole-converter
+       cases from power-up.
+     - A smooth clock and smooth droops, with one breakpoint before each
+       clock edge so that no edge or droop is stepped over, and one supply
+       run per point with several passes. SETTLE stays at 256 cycles, because
+       the convert runs show vcm still moving at its end (see V2).
+     - run counts and CI time in the README; ``ci_time``
+   * - R9
+     - moderate
+     - Some supply cases stopped with "timestep too small" and were run again
+       at reltol 1e-4, which cost a whole case each time and would cost a
+       whole point in a run with several passes.
+     - Not fixed at its cause in three recorded attempts. The converter
+       decks run at abstol 1 nA, with which the known stall points pass, and
+       no bench retries a run.
+     - supply bench; design notes; ``solver_stalls`` (pending)
+   * - R10
+     - moderate
+     - At a pointer step the kick on e_q2 and the sag of the select rails
+       make rotate_error_pct 0.0005 % to 0.14 % over the corners, largest
+       when cold, which the one-point trim does not remove.
+     - The model takes the ROTATE settling at each of its temperatures from a
+       block run with the real pointer step.
+     - ``model_error`` (pending, model not built); ``rotate_shift``
+   * - R11
+     - moderate
+     - No figure stated the converter's noise.
+     - An estimate from .noise of I_P, I_R and the comparator's input, turned
+       into rms code noise at 128 and 4096 cycles.
+     - benches/noise.sp; README
+   * - R12
+     - minor
+     - The supply bench's script managed processes and started three or four
+       ngspice runs per point beside signoff's own jobs.
+     - The supply bench is a plain deck, one ngspice run per point, and its
+       script only reads the passes.
+     - supply bench
+   * - R13
+     - moderate
+     - Ratios read as temperatures through the typical curve leave +1.1 C at
+       fast and 125 C after a trim that shifts VBE in proportion to absolute
+       temperature, so something besides the VBE spread moves the ratio there.
+     - The model's trim takes that form, and the remaining error is traced
+       to its block before the model is called done.
+     - ``model_error`` (pending, model not built)
+   * - V1
+     - serious
+     - Every code but the first follows a ROTATE, and no row compared a pass
+       after ROTATE with a first pass, so an error there could cancel.
+     - The supply run's second pass minus its first, both with droops, is
+       held within 0.15 LSB by a row of the project's own.
+     - ``rotate_shift`` (supply bench)
+   * - V2
+     - moderate
+     - A slow start that still meets ptat_startup can leave the first code
+       off, and the startup bench has no integrator.
+     - The convert run prints how far the voltage across R1, vcm and the
+       integrator's bias are from their final values at the end of SETTLE.
+     - convert bench figures ``settle_r1_pct``, ``settle_vcm_pct``,
+       ``settle_ibias_pct``; ``settle`` (pending)
+   * - V3
+     - moderate
+     - A supply move inside the ROTATE before a compared pass pushes charge
+       into e_q2 through the emitter switches' gates, and no bench had shown
+       what that does to the next pass.
+     - The supply moves inside a pass whose code is discarded, and the
+       compared pass follows a ROTATE at constant supply.
+     - supply bench
+   * - V4
+     - minor
+     - The plan qualified a longer step limit by codes within 0.02 LSB, more
+       than the spike shifts themselves.
+     - A step limit or waveform is qualified on the spiked pass at slow and
+       -40 C with the shifts within 0.005 LSB.
+     - design notes, qualification of the smooth clock and droops

@@ -308,6 +308,42 @@ proc dualslope::shift {figures reference} {
         code [expr {[dict get $figures code] - [dict get $reference code]}]]
 }
 
+# How far a bias is from its final value at the end of SETTLE, in %. vcm and
+# the integrator's bias move with the integrator's swing, so their final
+# value is not read later in the run but extrapolated from SETTLE itself:
+# three samples a span apart, the last 5 ns before ARM starts (the first rise
+# of int_en), give the limit of an exponential approach. A signal that moved
+# less than 1 ppm over the last span counts as settled there, and one that
+# does not approach a limit is given its whole move over the two spans.
+proc dualslope::settle_error {table name {span 1.6e-6}} {
+    set times [column $table time]
+    set values [column $table $name]
+    set high [lindex [lsort -real [column $table int_en]] end]
+    set arm [lindex [edges $times [column $table int_en] [expr {0.5 * $high}] rise] 0]
+    if {$high <= 0.0 || $arm eq ""} {
+        error "int_en never rises, so SETTLE never ends"
+    }
+    set last [expr {$arm - 5e-9}]
+    set first [value_at $times $values [expr {$last - 2 * $span}]]
+    set middle [value_at $times $values [expr {$last - $span}]]
+    set end [value_at $times $values $last]
+    if {$end == 0.0} {
+        error "$name is zero at the end of SETTLE"
+    }
+
+    set late [expr {$end - $middle}]
+    set early [expr {$middle - $first}]
+    if {abs($late) <= 1e-6 * abs($end)} {
+        set final $end
+    } elseif {$early != 0.0 && $late / $early > 0.0 && $late / $early < 1.0} {
+        set ratio [expr {$late / $early}]
+        set final [expr {$end + $late * $ratio / (1.0 - $ratio)}]
+    } else {
+        set final [expr {$end + ($end - $first)}]
+    }
+    return [expr {100.0 * ($end / $final - 1.0)}]
+}
+
 # Mean supply current over the pass, in uA
 proc dualslope::pass_supply {table pass} {
     set current [column $table idd]

@@ -120,20 +120,40 @@ The project needs `signoff`, the sign-off command installed on these machines. `
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
+The transistor benches are plain ngspice decks in benches/. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, run counts |
-| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply; a run that stalls in the solver is run once more at reltol 1e-4 | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
+| convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, settle_r1_pct, settle_vcm_pct, settle_ibias_pct, run counts |
+| supply | whole converter in one run: 100 mV, 2 ns droops on vdd at every clock edge from time zero through two passes, then quiet passes at the corner's own supply and at 3.0 and 3.6 V | spike_shift_lsb, supply_shift_lsb, rotate_shift_lsb (fractional), the integer shifts, run counts |
 | integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
 | core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
 | startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
 | core_spike | core and steering with all their level shifters, quiet and with droops | ip_shift_pct, ir_shift_pct, mu_shift_pct |
 | mismatch | core and steering at each of the nine pointer positions | mu_pos0 to mu_pos8, mu_mean |
 | level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
+| noise | core and steering into a held summing node, and the comparator at its trip point, in .noise | current and comparator noise, code_noise_128_lsb, code_noise_4096_lsb (an estimate) |
 
-The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The supply bench compares the first passes of its runs, because a pass after ROTATE still carries the settling of the pointer step. scripts/dualslope.tcl computes these figures, and tests/dualslope.test checks it on synthetic passes with known answers and on broken input.
+The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE.
+
+The supply run has droops from time zero through power-up, the first pass and the second, including the ROTATE between them. The droops stop 10 ns after the second code, between two clock edges. A quiet pass at the corner's own supply follows, and then each supply end that the corner's supply is not: the supply moves inside the INTEGRATE of a pass whose code is not read, and the compared pass follows a full ROTATE at the new supply. The spike shift is the second pass minus the quiet pass at the same supply, both after a ROTATE with the same droops as the pass itself. The supply shift is the quiet pass at 3.6 V minus the one at 3.0 V. The rotate shift is the second pass minus the first, so it sees both a first pass that starts after SETTLE and a pass that starts after a pointer step; its row, rotate_shift, is the project's own. The bench refuses a run in which a droop is missing from any clock edge of the first two passes, or a compared pass whose supply moved.
+
+scripts/dualslope.tcl and scripts/supply_post.tcl compute these figures. tests/dualslope.test and tests/supply.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes in both orders and at each supply layout, and on broken input.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the converter's noise is an estimate from .noise (benches/noise.sp, `make bench B=noise C=typical`). The deck holds the summing node at 1.8 V and reads the current noise of I_P and of I_R into it, and the correlation of the two, with the core running at pointer 0. It then holds the comparator at its trip point and refers its noise to the input. The control block weights the current spectra with the INTEGRATE and DEINTEGRATE windows of one pass, and for a 4096-cycle code with the sum of 32 such windows one pass apart. It weights the comparator's noise with its two crossings, one pass apart for a 128-cycle code and 32 passes apart for a 4096-cycle one, because the residues between passes cancel. It divides each by one LSB. The 4096-cycle figure counts every pass at pointer 0, so it does not credit the rotation with cancelling the units' own noise. The integrator's OTA, vcm, the supply and quantisation are left out.
+
+| Figure | typical, 27 C | slow, -40 C | fast, 125 C |
+|---|---|---|---|
+| I_P and I_R noise at 1 Hz, pA/sqrt(Hz) | 25.8, 29.1 | 19.4, 26.3 | 35.9, 32.9 |
+| current noise, 128 and 4096 cycles, LSB rms | 0.016, 0.151 | 0.014, 0.130 | 0.018, 0.179 |
+| comparator input noise, uV rms | 77.9 | 69.3 | 92.2 |
+| comparator noise, 128 and 4096 cycles, LSB rms | 0.012, 0.013 | 0.012, 0.012 | 0.013, 0.014 |
+| code noise, 128 cycles, LSB rms | 0.020 | 0.018 | 0.022 |
+| code noise, 4096 cycles, LSB rms | 0.152 | 0.131 | 0.179 |
+
+So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cycle code carries about 0.15 LSB rms, mostly the flicker noise of the mirrors, or about 0.02 C. These are estimates from .noise on the schematic with core_bjt extracted (NOISE_RUNS).
 
 ## CPU time
 
