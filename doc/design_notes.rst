@@ -582,14 +582,82 @@ Stalls at level shifter edges
    Attempt 2: Gear integration. The one setting that stalled with the holds
    completed, at about 30 % more iterations; the two supply stalls were not
    run to their end with it.
-   Attempt 3: abstol 1 nA, a thousandth of the core's branch currents. The
-   supply runs at typical and 27 C and at slow and 27 C passed their stall
-   points (27.557 and 51.76 us). The converter decks take abstol 1 nA, and
-   no bench retries a run. The cause is not fixed, so ``solver_stalls``
-   stays in signoff/pending. Runs: 2.5 us supply decks at typical and fast
-   125 C over ten to eighteen settings each, with and without the holds; the
-   supply deck at typical 27 C and slow 27 C cut after the stall, with each
-   setting.
+   Attempt 3: abstol 1 nA, a thousandth of the core's branch currents. With
+   the holds of attempt 1 still in place, the supply runs at typical and
+   27 C and at slow and 27 C passed their stall points (27.557 and
+   51.76 us). Without the holds and with the edge guard below, the convert
+   run at slow and 27 C still stalled at the enable edge (1.957 us) and the
+   supply run at slow and 27 C at 115.57 us, while the other seven convert
+   runs and four supply runs completed.
+
+   Fix: none at the cause. The converter decks keep abstol 1 nA, and the
+   convert and supply benches run their deck through
+   scripts/converter_bench.tcl, which runs a stalled run once more at reltol
+   3e-4 and prints a "stalled:" line. A second run at reltol 1e-4 took
+   147.7 k iterations for the convert run at slow and 27 C, 2.2 times the
+   first, and for a supply run it would pass the bench's time limit.
+   ``solver_stalls`` stays in signoff/pending. Runs: 2.5 us supply decks at typical and fast 125 C over
+   ten to eighteen settings each, with and without the holds; the supply deck
+   at typical 27 C and slow 27 C cut after the stall, with each setting; the
+   convert and supply benches at the nine points.
+
+Supply bench in one run
+   The supply bench now runs one deck per point: droops from time zero
+   through two passes, a quiet pass at the corner's supply, and a pass at
+   each other supply end after a pass in which the supply moves (five passes
+   at slow and fast, seven at typical). The move could go into the ROTATE
+   before the compared pass only where a recorded run at the worst corner
+   shows that pass within 0.005 LSB of one after a ROTATE at constant
+   supply; that run was started and not finished, so the supply moves inside
+   a pass that no figure reads.
+
+   First cut, pass 3 read at the strobe of pass 2
+      Symptom: the post script refused pass 3 as not quiet, and the run had
+      only four strobes. Cause: the deck waited for valid right after the
+      droops stopped, 10 ns after the second strobe, while valid was still
+      high, so it took the same strobe again and moved the supply inside
+      pass 3. Fix: the deck steps 200 ns past every strobe before it waits
+      for the next one, as it does between passes 1 and 2. Run: the supply
+      bench at slow and -40 C.
+
+   Droops stepped over
+      Symptom: with the smooth droops and no breakpoint, the bench's droop
+      check found 269 droops on 820 clock edges of the first two passes.
+      Fix: the edge guard above. Run: the supply bench at slow and -40 C.
+
+   With the guard, the supply run at slow and -40 C took 68.0 k time points
+   and 263 k iterations (five passes), and at typical and -40 C 294.5 k
+   iterations (seven passes). The droop passes cost about twice a quiet one.
+   The rotate shift there was +0.149 LSB at slow and -40 C, within the
+   project's 0.15 LSB by 0.001 LSB, and +0.064 LSB at typical and -40 C.
+   At slow and -40 C the current ratio of the first pass (unit 0 as Q1) is
+   0.476726 and that of the passes after ROTATE 0.477502 to 0.477579, so
+   most of the rotate shift is a ratio that differs after the pointer
+   steps, not a residue. Run: the supply bench at the nine points by hand,
+   of which five completed before CI.
+
+Startup bench
+   Symptom: the startup run at slow, -40 C and 3.6 V took 55.7 k accepted
+   time points and 384 k iterations. About 50 k of those points sit in two
+   bursts of about 0.3 us, at the ramp (9.0 to 9.5 us) and at the restart
+   after enable (242.3 to 242.5 us), where the base rings by about 10 mV with
+   a period near 100 ps and the solver steps down to 0.1 ps. The quiet
+   stretches cost only about 2.3 k points. Attempts: trtol 7 from time zero
+   stalled at 1.23 us (2 us step limit) and at 7.35 us (0.2 us) on the
+   npn13G2; switching to trtol 7 once the base passed 0.35 V rang on for
+   minutes of solver time at a 0.5 us limit, and it moved ptat_error_pct
+   after enable from -0.003 to +0.014 % at typical. A ``stop when time =
+   X`` is missed when no point lands on X, and the next ``resume`` then
+   silently starts a whole new run. Fix: a 2 us step limit, trtol 1 over
+   both start-ups, both enable edges and the windows that the figures read,
+   and trtol 7 between them, set with ``option`` between stops of a
+   ``.tran`` line (``option`` has no effect on a ``tran`` from the control
+   block); a source of zero amplitude puts breakpoints on the starts of the
+   two 1 us reference windows; the run ends at 550 us. At 125 C a run costs
+   half the time points and two thirds of the iterations it did, and at
+   slow, -40 C and 3.6 V 7 % fewer points and 3 % fewer iterations, because
+   the ringing is left. Runs: the startup deck at seven of its twelve points
+   with the new schedule, and at two with the old one.
 
 Crossed corners
 ---------------

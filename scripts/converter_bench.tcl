@@ -5,7 +5,7 @@ namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # A run that ngspice stops with "timestep too small" is run once more at
     # this tolerance. The stalls' cause was not found (design notes).
-    variable retry_reltol 1e-4
+    variable retry_reltol 3e-4
 }
 
 proc converter::setting {name} {
