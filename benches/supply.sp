@@ -1,117 +1,55 @@
-Gimslope supply bench: droops, then quiet passes at the corner's supply and at both supply ends
-* run: make bench B=supply C=typical
+* Gimslope supply bench deck, run by scripts/supply_bench.tcl, which includes it in one case deck per ngspice run
 
 .include cells/gimslope_analog.spice
 .include benches/sequencer.spice
 .include benches/gimslope_converter.spice
 .include benches/converter_sources.spice
 
-* supply: ramp to the corner's own level, a move source for the supply ends
-* and the droops
-vsupply vdd_ramp 0 pwl(0 0 1u {vdd})
-vmove vdd_moved vdd_ramp pwl(0 0 1 0)
+* Droops of 2 ns centred on every edge of vclock from spike_start on. A quiet
+* case moves spike_start past the end of the run, because a pulse of zero
+* depth would still place its breakpoints.
+.param supply_run={vdd} spike_depth=0.1 spike_start=0
+vsupply vdd_source 0 pwl(0 0 1u {supply_run})
+vspike vdd vdd_source pulse(0 {-spike_depth} {spike_start + 49.5n} 0.5n 0.5n 1n 50n)
 
-* Droops of 100 mV centred on every clock edge, 1.5 ns wide at half depth
-* with 0.5 ns edges, as a pulse of 0.5 ns rise, 1 ns low and 0.5 ns fall.
-* A smooth waveform places no breakpoints. droop_on switches them, and is
-* only ever moved between two droops.
-.param droop_depth=0.1 droop_edge={0.5n/2.1972}
-vdroop_on droop_on 0 pwl(0 0 20n 0 21n 1)
-bdroop vdd vdd_moved v = -{droop_depth}*v(droop_on)*0.5*(
-+ tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) + 0.75n)/{droop_edge})
-+ - tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) - 0.75n)/{droop_edge}))
-
-* the corner's own supply, for the control block
-.csparam supply_corner={vdd}
-
-.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-9
+* Solver settings and the ramp's breakpoints, the same as the convert bench's.
+* A case that stalls is run once more at reltol 1e-4 by the bench script.
+.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-10
 vguard step_guard 0 pulse(0 0 0.3u 5n 5n 5n 20n 35)
-
 .control
 set num_threads=1
 set xtrtol=7
+set supply_step=5n
+
 set wr_singlescale
 set wr_vecnames
 save valid int_en ref_en vdd xconverter.xanalog.vint xconverter.xanalog.sum
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
-* passes 1 and 2 with droops
+* first pass, with droops if the case has them
+let passes = $supply_passes
 stop when v(valid) > 0.6
-tran 5n 400u 0 5n uic
-let resume_at = time[length(time) - 1] + 200n
-delete all
-stop when time > resume_at
-resume
-delete all
-stop when v(valid) > 0.6
-resume
+tran $supply_step 150u 0 $supply_step uic
+let strobes = 1
 
-* droops off 10 ns after the second strobe, between two clock edges
+* The droops stop 10 ns after the first strobe, between two clock edges,
+* so that no droop is cut short and every later pass is quiet.
 let resume_at = time[length(time) - 1] + 10n
 delete all
 stop when time > resume_at
 resume
-alter @vdroop_on[pwl] = [ 0 0 1 0 ]
+alter @vspike[pulse] = [ 0 0 1 0.5n 0.5n 1n 50n ]
 
-* pass 3, quiet at the corner's supply
-let resume_at = time[length(time) - 1] + 200n
-delete all
-stop when time > resume_at
-resume
-delete all
-stop when v(valid) > 0.6
-resume
-
-* The supply moves inside the INTEGRATE of a pass that no figure reads, so
-* the compared pass after it starts from a settled core.
-let first_end = 3.0
-let second_end = 3.6
-if supply_corner lt 3.05
-  let first_end = 3.6
-end
-let first_step = first_end - supply_corner
-let move_start = time[length(time) - 1] + 4u
-let move_end = move_start + 5u
-alter @vmove[pwl] = [ 0 0 $&move_start 0 $&move_end $&first_step ]
-let resume_at = time[length(time) - 1] + 200n
-delete all
-stop when time > resume_at
-resume
-delete all
-stop when v(valid) > 0.6
-resume
-
-* pass 5 at the first end
-let resume_at = time[length(time) - 1] + 200n
-delete all
-stop when time > resume_at
-resume
-delete all
-stop when v(valid) > 0.6
-resume
-
-* passes 6 and 7 only where the corner's supply is no end
-if supply_corner gt 3.05
-  if supply_corner lt 3.55
-    let second_step = second_end - supply_corner
-    let move2_start = time[length(time) - 1] + 4u
-    let move2_end = move2_start + 5u
-    alter @vmove[pwl] = [ 0 0 $&move_start 0 $&move_end $&first_step $&move2_start $&first_step $&move2_end $&second_step ]
-    let resume_at = time[length(time) - 1] + 200n
-    delete all
-    stop when time > resume_at
-    resume
-    delete all
-    stop when v(valid) > 0.6
-    resume
-    let resume_at = time[length(time) - 1] + 200n
-    delete all
-    stop when time > resume_at
-    resume
-    delete all
-    stop when v(valid) > 0.6
-    resume
-  end
+* later passes, each to its own strobe
+while strobes lt passes
+  let resume_at = time[length(time) - 1] + 200n
+  delete all
+  stop when time > resume_at
+  resume
+  delete all
+  stop when v(valid) > 0.6
+  resume
+  let strobes = strobes + 1
 end
 
 * the code bits settle after the strobe
@@ -124,6 +62,5 @@ rusage all
 let vcap = v(xconverter.xanalog.vint) - v(xconverter.xanalog.sum)
 wrdata supply.dat vcap int_en ref_en valid vdd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
-echo converter run finished
+echo supply case finished
 .endc
-.end

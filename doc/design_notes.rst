@@ -503,8 +503,12 @@ Benches ended at their time limits in CI
 Verification cost
 -----------------
 
-The converter benches were laid out again so that CI fits its time. The runs
-named here are ``signoff sim signoff/gimslope.toml BENCH --corner C --at
+The converter benches were laid out again so that CI would fit its time: a
+smooth clock, one supply run per point with several passes, and the
+rotate_shift row. That layout is in commit 4ee66a4. Its clean-clone CI run
+did not fit (see the last note here), so the benches in CI are again those
+of commit 6a9b050, with the settle figures added to the convert run. The
+runs named here are ``signoff sim signoff/gimslope.toml BENCH --corner C --at
 temp=T`` by hand on the extracted core, and the scratch variants of the decks
 that they name, unless a note says otherwise.
 
@@ -590,10 +594,9 @@ Stalls at level shifter edges
    supply run at slow and 27 C at 115.57 us, while the other seven convert
    runs and four supply runs completed.
 
-   Fix: none at the cause. The converter decks keep abstol 1 nA, and the
-   convert and supply benches run their deck through
-   scripts/converter_bench.tcl, which runs a stalled run once more at reltol
-   3e-4 and prints a "stalled:" line. A second run at reltol 1e-4 took
+   Fix: none at the cause. The one-run decks of commit 4ee66a4 keep abstol
+   1 nA, and run their deck through a script that runs a stalled run once
+   more at reltol 3e-4 and prints a "stalled:" line. A second run at reltol 1e-4 took
    147.7 k iterations for the convert run at slow and 27 C, 2.2 times the
    first, and for a supply run it would pass the bench's time limit.
    ``solver_stalls`` stays in signoff/pending. Runs: 2.5 us supply decks at typical and fast 125 C over
@@ -648,7 +651,7 @@ Startup bench
    minutes of solver time at a 0.5 us limit, and it moved ptat_error_pct
    after enable from -0.003 to +0.014 % at typical. A ``stop when time =
    X`` is missed when no point lands on X, and the next ``resume`` then
-   silently starts a whole new run. Fix: a 2 us step limit, trtol 1 over
+   silently starts a whole new run. Tried: a 2 us step limit, trtol 1 over
    both start-ups, both enable edges and the windows that the figures read,
    and trtol 7 between them, set with ``option`` between stops of a
    ``.tran`` line (``option`` has no effect on a ``tran`` from the control
@@ -657,7 +660,32 @@ Startup bench
    half the time points and two thirds of the iterations it did, and at
    slow, -40 C and 3.6 V 7 % fewer points and 3 % fewer iterations, because
    the ringing is left. Runs: the startup deck at seven of its twelve points
-   with the new schedule, and at two with the old one.
+   with the new schedule, and at two with the old one, on cells that still
+   had the level_up holds of the stall attempts. The schedule is in commit
+   4ee66a4; CI keeps the old deck, because the new one had not been run at
+   five of its twelve points on the final cells.
+
+Clean-clone CI of the one-run layout
+   Symptom: the clean-clone ``.ci/run`` of commit 4ee66a4 passed
+   signoff/core.toml 9 minutes after it started, and all nine convert runs
+   had finished 25 minutes after it started (one of them, slow and 27 C,
+   stalled at the enable edge and passed at reltol 3e-4). Three of the nine supply runs stalled (slow and 125 C at
+   81.56 us, slow and 27 C and fast and -40 C later) and were run again at
+   reltol 3e-4, each from power-up, and the runs that did not stall took
+   258.6 k to 338.4 k iterations (five to seven passes). An hour after it
+   started, the retries had two to four passes still to go, and the
+   startup bench and the fault had not started, so the whole run was on
+   course for about 115 minutes against the 120 that CI allows. The five
+   points that had finished (typical at all three temperatures, slow and
+   -40 C, fast and 27 C) met every row, with
+   spike shifts of -0.021 to +0.013 LSB, supply shifts of -0.060 to
+   +0.030 LSB and rotate shifts of +0.014 to +0.149 LSB (the largest at slow
+   and -40 C). Cause: accurate edges and droops keep most of the time
+   points that the PULSE clock cost, the droop passes cost about twice a
+   quiet one, and a stall costs a whole point. Fix: none in this work. The
+   benches in CI are those of commit 6a9b050 again, with the settle
+   figures added to the convert run, and ``ci_time`` and ``rotate_shift``
+   stay in signoff/pending. Run: ``.ci/run`` on a clean clone of 4ee66a4.
 
 Crossed corners
 ---------------

@@ -196,20 +196,21 @@ given.
        iterations, because every clock period cost about 43 time points
        whatever the circuit did, and the supply bench ran 30 whole-converter
        cases from power-up.
-     - A smooth clock and smooth droops, with one breakpoint before each
-       clock edge so that no edge or droop is stepped over, and one supply
-       run per point with several passes. SETTLE stays at 256 cycles, because
-       the convert runs show vcm still moving at its end (see V2).
-     - run counts and CI time in the README; ``ci_time``
+     - Not fixed. A smooth clock with one breakpoint before each edge, so
+       that no edge or droop is stepped over, and one supply run per point
+       with several passes, were built (commit 4ee66a4), but their CI took
+       longer than the old layout's, because accurate edges and droops keep
+       most of the time points and some runs stalled and ran twice. SETTLE
+       stays at 256 cycles (see V2).
+     - run counts and CI time in the README; ``ci_time`` (pending)
    * - R9
      - moderate
      - Some supply cases stopped with "timestep too small" and were run again
        at reltol 1e-4, which cost a whole case each time and would cost a
        whole point in a run with several passes.
-     - Not fixed at its cause in three recorded attempts. The converter
-       decks run at abstol 1 nA, with which the known stall points pass, and
-       no bench retries a run.
-     - supply bench; design notes; ``solver_stalls`` (pending)
+     - Not fixed at its cause in three recorded attempts (design notes). The
+       supply bench still runs a stalled case once more at reltol 1e-4.
+     - design notes; ``solver_stalls`` (pending)
    * - R10
      - moderate
      - At a pointer step the kick on e_q2 and the sag of the select rails
@@ -228,9 +229,9 @@ given.
      - minor
      - The supply bench's script managed processes and started three or four
        ngspice runs per point beside signoff's own jobs.
-     - The supply bench is a plain deck, one ngspice run per point, and its
-       script only reads the passes.
-     - supply bench
+     - Built in commit 4ee66a4 (one run per point, a script that only writes
+       the deck and reads the passes) and not in CI, with R8.
+     - ``rotate_shift`` (pending)
    * - R13
      - moderate
      - Ratios read as temperatures through the typical curve leave +1.1 C at
@@ -243,9 +244,10 @@ given.
      - serious
      - Every code but the first follows a ROTATE, and no row compared a pass
        after ROTATE with a first pass, so an error there could cancel.
-     - The supply run's second pass minus its first, both with droops, is
-       held within 0.15 LSB by a row of the project's own.
-     - ``rotate_shift`` (supply bench)
+     - The supply run's second pass minus its first, both with droops, held
+       within 0.15 LSB by a row of the project's own. Built in commit 4ee66a4
+       with the one-run supply bench and not in CI, with R8.
+     - ``rotate_shift`` (pending)
    * - V2
      - moderate
      - A slow start that still meets ptat_startup can leave the first code
@@ -260,12 +262,14 @@ given.
        into e_q2 through the emitter switches' gates, and no bench had shown
        what that does to the next pass.
      - The supply moves inside a pass whose code is discarded, and the
-       compared pass follows a ROTATE at constant supply.
-     - supply bench
+       compared pass follows a ROTATE at constant supply (commit 4ee66a4).
+     - ``rotate_shift`` (pending)
    * - V4
      - minor
      - The plan qualified a longer step limit by codes within 0.02 LSB, more
        than the spike shifts themselves.
      - A step limit or waveform is qualified on the spiked pass at slow and
-       -40 C with the shifts within 0.005 LSB.
-     - design notes, qualification of the smooth clock and droops
+       -40 C with the shifts within 0.005 LSB. The smooth clock and droops
+       failed before that test could be read, because the solver stepped
+       over edges and droops.
+     - design notes

@@ -94,6 +94,8 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 
 The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
 
+The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. With the deck as committed, by hand at typical and 27 C, they are -0.0002, +0.0003 and +0.0002 %. Over the nine points of the clean-clone run of commit 4ee66a4, whose convert deck differs in its clock, its abstol and a second run after a stall, the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
+
 Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
 Crossed corners (`make crossed`, outside CI, schematic): each block's shortest bench at slow and 125 C, fast at 3.0 V and 125 C, level_up at ss, -40 C, 3.6 V with 1.08 V logic, and the passives crossed against the transistors at -40 and 125 C. Every case met its rows: phase margins of at least 77 deg, ptat_error_pct within 0.008 %, vce_max at most 1.207 V, and the level shifter switching both ways onto its rails. One case, the mismatch bench at ss with bcs passives and 125 C, first found no operating point in its closing transient and passed once the bench was mended. The table and the mend are in the design notes.
@@ -114,18 +116,19 @@ On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 
 | `make core` | the layout picture in doc/, then `signoff run signoff/core.toml`: DRC, LVS, extraction and the core loop on the extracted core at every corner, and the layout fault |
 | `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` on signoff/core.toml and signoff/gimslope.toml |
 | `make tests`, `make smoke`, `make pending` | the parts of `make check` on their own |
+| `make bench B=noise C=typical` | the noise estimate of the core, steering and comparator (no row uses it) |
 | `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
 
 The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/core.toml` (the drawn core alone) and `signoff run signoff/gimslope.toml` (the converter), and fails if either fails. Only the last line of each run, SIGNOFF PASS, is a sign-off. While rows or parts are still open a run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
+The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, settle_r1_pct, settle_vcm_pct, settle_ibias_pct, run counts |
-| supply | whole converter in one run: 100 mV, 2 ns droops on vdd at every clock edge from time zero through two passes, then quiet passes at the corner's own supply and at 3.0 and 3.6 V | spike_shift_lsb, supply_shift_lsb, rotate_shift_lsb (fractional), the integer shifts, run counts |
+| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply; a run that stalls in the solver is run once more at reltol 1e-4 | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
 | integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
 | core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
 | startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
@@ -134,11 +137,7 @@ The transistor benches are plain ngspice decks in benches/. The whole converter 
 | level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
 | noise | core and steering into a held summing node, and the comparator at its trip point, in .noise | current and comparator noise, code_noise_128_lsb, code_noise_4096_lsb (an estimate) |
 
-The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE.
-
-The supply run has droops from time zero through power-up, the first pass and the second, including the ROTATE between them. The droops stop 10 ns after the second code, between two clock edges. A quiet pass at the corner's own supply follows, and then each supply end that the corner's supply is not: the supply moves inside the INTEGRATE of a pass whose code is not read, and the compared pass follows a full ROTATE at the new supply. The spike shift is the second pass minus the quiet pass at the same supply, both after a ROTATE with the same droops as the pass itself. The supply shift is the quiet pass at 3.6 V minus the one at 3.0 V. The rotate shift is the second pass minus the first, so it sees both a first pass that starts after SETTLE and a pass that starts after a pointer step; its row, rotate_shift, is the project's own. The bench refuses a run in which a droop is missing from any clock edge of the first two passes, or a compared pass whose supply moved.
-
-scripts/dualslope.tcl and scripts/supply_post.tcl compute these figures. tests/dualslope.test and tests/supply.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes in both orders and at each supply layout, and on broken input.
+The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The supply bench compares the first passes of its runs, because a pass after ROTATE still carries the settling of the pointer step. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE. scripts/dualslope.tcl computes these figures, and tests/dualslope.test checks it on synthetic runs (tests/synthetic.tcl) with known answers and on broken input.
 
 ## Noise
 
@@ -153,13 +152,15 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 | code noise, 128 cycles, LSB rms | 0.020 | 0.018 | 0.022 |
 | code noise, 4096 cycles, LSB rms | 0.152 | 0.131 | 0.179 |
 
-So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cycle code carries about 0.15 LSB rms, mostly the flicker noise of the mirrors, or about 0.02 C. These are estimates from .noise on the schematic with core_bjt extracted (NOISE_RUNS).
+So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cycle code carries about 0.15 LSB rms, mostly the flicker noise of the mirrors, or about 0.02 C. These are estimates from .noise, by hand with `signoff sim signoff/gimslope.toml noise --corner C` on the schematic with core_bjt extracted: typical and slow on the cells as committed (slow with a deck that differed from the committed one in a comment), and fast on cells that still had two hold transistors in each level shifter, which were later taken out (design notes, stalls at level shifter edges).
 
 ## CPU time
 
 Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
 
 Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
+
+A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. Its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for about 115 minutes, because three of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
 
 A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
