@@ -506,11 +506,11 @@ Verification cost
 The converter benches were laid out again so that CI would fit its time: a
 smooth clock, one supply run per point with several passes, and the
 rotate_shift row. That layout is in commit 4ee66a4. Its clean-clone CI run
-did not fit (see the last note here), so the benches in CI are again those
-of commit 6a9b050, with the settle figures added to the convert run. The
-runs named here are ``signoff sim signoff/gimslope.toml BENCH --corner C --at
-temp=T`` by hand on the extracted core, and the scratch variants of the decks
-that they name, unless a note says otherwise.
+took far longer than aimed at (see the last note here), so the benches in CI
+are again those of commit 6a9b050, with the settle figures added to the
+convert run. The runs named here are ``signoff sim signoff/gimslope.toml
+BENCH --corner C --at temp=T`` by hand on the extracted core, and the scratch
+variants of the decks that they name, unless a note says otherwise.
 
 Smooth clock stepped over its edges
    Symptom: with the clock from a B-source with tanh edges and no
@@ -589,7 +589,7 @@ Stalls at level shifter edges
    Attempt 3: abstol 1 nA, a thousandth of the core's branch currents. With
    the holds of attempt 1 still in place, the supply runs at typical and
    27 C and at slow and 27 C passed their stall points (27.557 and
-   51.76 us). Without the holds and with the edge guard below, the convert
+   51.76 us). Without the holds and with the edge guard above, the convert
    run at slow and 27 C still stalled at the enable edge (1.957 us) and the
    supply run at slow and 27 C at 115.57 us, while the other seven convert
    runs and four supply runs completed.
@@ -669,23 +669,23 @@ Clean-clone CI of the one-run layout
    Symptom: the clean-clone ``.ci/run`` of commit 4ee66a4 passed
    signoff/core.toml 9 minutes after it started, and all nine convert runs
    had finished 25 minutes after it started (one of them, slow and 27 C,
-   stalled at the enable edge and passed at reltol 3e-4). Three of the nine supply runs stalled (slow and 125 C at
-   81.56 us, slow and 27 C and fast and -40 C later) and were run again at
-   reltol 3e-4, each from power-up, and the runs that did not stall took
-   258.6 k to 338.4 k iterations (five to seven passes). An hour after it
-   started, the retries had two to four passes still to go, and the
+   stalled at the enable edge and passed at reltol 3e-4). Four of the nine
+   supply runs stalled (slow and 125 C at 81.56 us, slow and 27 C, fast and
+   -40 C, and fast and 125 C) and were run again at reltol 3e-4, each from
+   power-up. The five that did not stall took 258.6 k to 338.4 k iterations
+   (five to seven passes) and met every row, with spike shifts of -0.021 to
+   +0.013 LSB, supply shifts of -0.060 to +0.030 LSB and rotate shifts of
+   +0.014 to +0.149 LSB (the largest at slow and -40 C). 67 minutes after
+   the start the second runs had two to five passes still to go, and the
    startup bench and the fault had not started, so the whole run was on
-   course for about 115 minutes against the 120 that CI allows. The five
-   points that had finished (typical at all three temperatures, slow and
-   -40 C, fast and 27 C) met every row, with
-   spike shifts of -0.021 to +0.013 LSB, supply shifts of -0.060 to
-   +0.030 LSB and rotate shifts of +0.014 to +0.149 LSB (the largest at slow
-   and -40 C). Cause: accurate edges and droops keep most of the time
-   points that the PULSE clock cost, the droop passes cost about twice a
-   quiet one, and a stall costs a whole point. Fix: none in this work. The
-   benches in CI are those of commit 6a9b050 again, with the settle
-   figures added to the convert run, and ``ci_time`` and ``rotate_shift``
-   stay in signoff/pending. Run: ``.ci/run`` on a clean clone of 4ee66a4.
+   course for more than the 120 minutes that CI allows. It was still running
+   when these notes were written. Cause: accurate edges and droops keep most
+   of the time points that the PULSE clock cost, the droop passes cost about
+   twice a quiet one, and a stall costs a whole point. Fix: none in this
+   work. The benches in CI are those of commit 6a9b050 again, with the
+   settle figures added to the convert run, and ``ci_time`` and
+   ``rotate_shift`` stay in signoff/pending. Run: ``.ci/run`` on a clean
+   clone of 4ee66a4.
 
 Crossed corners
 ---------------
