@@ -94,7 +94,7 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 
 The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
 
-The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (the convert bench as committed, by hand with `signoff sim signoff/gimslope.toml convert --corner typical,slow,fast --at temp=-40,27,125` on a clean clone of commit 0e746ee, which gave the codes of the table above) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
+The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (the convert bench as committed, by hand with `signoff sim signoff/gimslope.toml convert --corner typical,slow,fast --at temp=-40,27,125` on a clean clone of commit 5f98c7d, whose benches are those of this commit, which gave the codes of the table above) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
 
 Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
