@@ -156,11 +156,11 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
+Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The deck as committed, which only saves three more nodes, gave the same counts at all nine points by hand on a clean clone of commit 5f98c7d. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
 
 Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
 
-A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. Its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
+A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. In the clean-clone run of that commit (schematic, with core_bjt extracted), its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
 
 A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
