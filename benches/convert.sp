@@ -36,13 +36,23 @@ save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#
 + xconverter.xanalog.e_q2 xconverter.xanalog.vcm xconverter.xanalog.ibias_int
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
-* run to the first valid strobe and 150 ns beyond it
+* Run to the first valid strobe and 150 ns beyond it. A run that the solver
+* stops ("timestep too small") ends here, since a resume after it would start
+* the run again from time zero.
 stop when v(valid) > 0.6
 tran 5n 100u 0 5n uic
+if valid[length(valid) - 1] lt 0.6
+  echo converter run stalled
+  quit
+end
 let strobe_end = time[length(time) - 1] + 150n
 delete all
 stop when time > strobe_end
 resume
+if time[length(time) - 1] lt strobe_end
+  echo converter run stalled
+  quit
+end
 
 * run counts
 rusage all

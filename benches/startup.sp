@@ -7,29 +7,29 @@ Gimslope core start-up: supply ramp, enable cycle, pointer step and power-down
 .include cells/level_up.spice
 
 * supply, 10 us ramps up and down, split to read each block's current
-vsup vdd 0 pwl(0 0 10u {vdd} 580u {vdd} 590u 0)
+vsup vdd 0 pwl(0 0 10u {vdd} 520u {vdd} 530u 0)
 vicore vdd vdd_core 0
 visteer vdd vdd_steer 0
 
 * control pins through series resistors, 1 ns edges
-ven en_src 0 pwl(0u 0 10u {vdd} 220u {vdd} 220.001u 0 240u 0 240.001u {vdd} 580u {vdd} 590u 0)
+ven en_src 0 pwl(0u 0 10u {vdd} 220u {vdd} 220.001u 0 240u 0 240.001u {vdd} 520u {vdd} 530u 0)
 ren en_src en 1k
-ven_b en_b_src 0 pwl(0u 0 10u 0 220u 0 220.001u {vdd} 240u {vdd} 240.001u 0 580u 0 590u 0)
+ven_b en_b_src 0 pwl(0u 0 10u 0 220u 0 220.001u {vdd} 240u {vdd} 240.001u 0 520u 0 530u 0)
 ren_b en_b_src en_b 1k
-vint_en int_en_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 450u {vdd} 450.001u 0 453.2u 0 453.201u {vdd} 580u {vdd} 590u 0)
+vint_en int_en_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 450u {vdd} 450.001u 0 453.2u 0 453.201u {vdd} 520u {vdd} 530u 0)
 rint_en int_en_src int_en 1k
-vint_en_b int_en_b_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 450u 0 450.001u {vdd} 453.2u {vdd} 453.201u 0 580u 0 590u 0)
+vint_en_b int_en_b_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 450u 0 450.001u {vdd} 453.2u {vdd} 453.201u 0 520u 0 530u 0)
 rint_en_b int_en_b_src int_en_b 1k
-vref_en ref_en_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 580u 0 590u 0)
+vref_en ref_en_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 520u 0 530u 0)
 rref_en ref_en_src ref_en 1k
-vref_en_b ref_en_b_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 580u {vdd} 590u 0)
+vref_en_b ref_en_b_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 520u {vdd} 530u 0)
 rref_en_b ref_en_b_src ref_en_b 1k
 * pointer lines at logic level, as from the sequencer; unit 0 is Q1 until the pointer
 * step at 450 us, then unit 1
-vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic} 580u {vdd_logic} 590u 0)
+vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic} 520u {vdd_logic} 530u 0)
 vdem0 dem0_src 0 pwl(0u 0 10u {vdd_logic} 450u {vdd_logic} 450.001u 0)
 rdem0 dem0_src dem0 1k
-vdem1 dem1_src 0 pwl(0u 0 450u 0 450.001u {vdd_logic} 580u {vdd_logic} 590u 0)
+vdem1 dem1_src 0 pwl(0u 0 450u 0 450.001u {vdd_logic} 520u {vdd_logic} 530u 0)
 rdem1 dem1_src dem1 1k
 rdem2 dem2 0 1k
 rdem3 dem3 0 1k
@@ -53,17 +53,72 @@ xlcmp ibias_cmp_load ibias_cmp_load 0 0 sg13_hv_nmos w=2u l=2u
 
 * test equipment: the integrator's virtual ground stood in by 1.8 V through 10 kOhm,
 * ramped with the supply as the integrator's vcm would be
-vsum sum_src 0 pwl(0 0 10u 1.8 580u 1.8 590u 0)
+vsum sum_src 0 pwl(0 0 10u 1.8 520u 1.8 530u 0)
 rsum sum sum_src 10k
 
 * The collectors float while the core is off. A 10 GOhm shunt on every node and a tighter
 * truncation-error tolerance keep the solver from stalling on the 1 ns enable edge.
 .option rshunt=1e10 trtol=1
 
+* breakpoints on the starts of two averaged windows, which a 2 us step could jump
+vmark mark 0 pwl(0 0 214u 0 444u 0 445u 0)
+rmark mark 0 1k
+.tran 20n 550u 0 2u
+
 .control
 set num_threads=1
 save v(e_q2) i(vsum) i(vicore) i(visteer) i(viint) i(vicmp) v(base) v(c_rep) v(c0) v(e0) v(c1) v(e1) v(c2) v(e2) v(c3) v(e3) v(c4) v(e4) v(c5) v(e5) v(c6) v(e6) v(c7) v(e7) v(c8) v(e8)
-tran 20n 610u 0 0.2u
+
+* Truncation error is tight (trtol 1) over every edge and the settling that a figure reads,
+* and loose (7, the default) over the quiet stretches between them. The cold core stalls
+* the solver at trtol 7 while it has no current, and run loose, its start-up ringing at -40 C
+* went on for minutes, so both start-ups stay tight. A stop on a time condition would stop
+* every later point, so each is deleted once met. The delete also clears the save list, which
+* the running analysis has already taken in.
+
+* ramp up and start
+stop when time gt 31u
+run
+
+* int_en and ref_en swap
+option trtol=7
+delete all
+stop when time gt 194u
+resume
+option trtol=1
+delete all
+stop when time gt 200u
+resume
+
+* enable cycle and restart
+option trtol=7
+delete all
+stop when time gt 214u
+resume
+option trtol=1
+delete all
+stop when time gt 261u
+resume
+
+* pointer step and integrate window
+option trtol=7
+delete all
+stop when time gt 444u
+resume
+option trtol=1
+delete all
+stop when time gt 466u
+resume
+
+* ramp down and off
+option trtol=7
+delete all
+stop when time gt 519u
+resume
+option trtol=1
+delete all
+resume
+rusage all
 
 * PTAT current (R1 voltage) after the ramp and after enable, against 205 us enabled
 meas tran r1_ramp find v(e_q2) at=30u
@@ -75,45 +130,15 @@ print ptat_error_pct
 let ptat_error_pct = 100*(r1_en/r1_en_ref - 1)
 print ptat_error_pct
 
-* highest VCE over the whole run
-let vce = v(c0) - v(e0)
-let vce_max_v = vecmax(vce)
-let vce = v(c1) - v(e1)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c2) - v(e2)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c3) - v(e3)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c4) - v(e4)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c5) - v(e5)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c6) - v(e6)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c7) - v(e7)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-let vce = v(c8) - v(e8)
-if vecmax(vce) > vce_max_v
-  let vce_max_v = vecmax(vce)
-end
-* the base-current replica is an npn13G2 too, with its emitter on vss
+* highest VCE over the whole run; the base-current replica is an npn13G2 too, with its
+* emitter on vss
 let vce_replica_max_v = vecmax(v(c_rep))
-if vce_replica_max_v > vce_max_v
-  let vce_max_v = vce_replica_max_v
+let vce_max_v = vce_replica_max_v
+foreach unit 0 1 2 3 4 5 6 7 8
+  let vce_unit_max_v = vecmax(v(c$unit) - v(e$unit))
+  if vce_unit_max_v > vce_max_v
+    let vce_max_v = vce_unit_max_v
+  end
 end
 print vce_max_v
 print vce_replica_max_v
@@ -138,10 +163,9 @@ print ip_ua ir_ua mu core_supply_ua core_own_supply_ua steering_supply_ua
 
 * settling after the pointer step: mean I_P over the integrate window against its settled value
 meas tran ip_rotate avg i(vsum) from=453.2u to=466.0u
-meas tran ip_settled avg i(vsum) from=560u to=570u
+meas tran ip_settled avg i(vsum) from=510u to=520u
 let rotate_error_pct = 100*(ip_rotate/ip_settled - 1)
 print rotate_error_pct
-let r1_step = 100*(v(e_q2)/r1_en_ref - 1)
 wrdata startup_trace.txt v(e_q2) i(vsum) v(base)
 .endc
 .end

@@ -26,10 +26,16 @@ set wr_vecnames
 save valid int_en ref_en vdd xconverter.xanalog.vint xconverter.xanalog.sum
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
-* first pass, with droops if the case has them
+* first pass, with droops if the case has them. A case that the solver stops
+* ("timestep too small") ends at once, since a resume after it would start
+* the run again from time zero.
 let passes = $supply_passes
 stop when v(valid) > 0.6
 tran $supply_step 150u 0 $supply_step uic
+if valid[length(valid) - 1] lt 0.6
+  echo supply case stalled
+  quit
+end
 let strobes = 1
 
 * The droops stop 10 ns after the first strobe, between two clock edges,
@@ -38,6 +44,10 @@ let resume_at = time[length(time) - 1] + 10n
 delete all
 stop when time > resume_at
 resume
+if time[length(time) - 1] lt resume_at
+  echo supply case stalled
+  quit
+end
 alter @vspike[pulse] = [ 0 0 1 0.5n 0.5n 1n 50n ]
 
 * later passes, each to its own strobe
@@ -46,9 +56,17 @@ while strobes lt passes
   delete all
   stop when time > resume_at
   resume
+  if time[length(time) - 1] lt resume_at
+    echo supply case stalled
+    quit
+  end
   delete all
   stop when v(valid) > 0.6
   resume
+  if valid[length(valid) - 1] lt 0.6
+    echo supply case stalled
+    quit
+  end
   let strobes = strobes + 1
 end
 
@@ -57,6 +75,10 @@ let resume_at = time[length(time) - 1] + 150n
 delete all
 stop when time > resume_at
 resume
+if time[length(time) - 1] lt resume_at
+  echo supply case stalled
+  quit
+end
 rusage all
 
 let vcap = v(xconverter.xanalog.vint) - v(xconverter.xanalog.sum)

@@ -508,7 +508,8 @@ smooth clock, one supply run per point with several passes, and the
 rotate_shift row. That layout is in commit 4ee66a4. Its clean-clone CI run
 took far longer than aimed at (see the last note here), so the benches in CI
 are again those of commit 6a9b050, with the settle figures added to the
-convert run. The runs named here are ``signoff sim signoff/gimslope.toml
+convert run (the second round below adds the checks at a stall and the
+startup schedule). The runs named here are ``signoff sim signoff/gimslope.toml
 BENCH --corner C --at temp=T`` by hand on the extracted core, and the scratch
 variants of the decks that they name, unless a note says otherwise.
 
@@ -662,8 +663,9 @@ Startup bench
    the ringing is left. Runs: the startup deck at seven of its twelve points
    with the new schedule, and at two with the old one, on cells that still
    had the level_up holds of the stall attempts. The schedule is in commit
-   4ee66a4; CI keeps the old deck, because the new one had not been run at
-   five of its twelve points on the final cells.
+   4ee66a4. CI first kept the old deck, because the new one had not been run
+   at five of its twelve points on the final cells; after its run at all
+   twelve (second round below) CI takes the new one.
 
 Clean-clone CI of the one-run layout
    Symptom: the clean-clone ``.ci/run`` of commit 4ee66a4 passed
@@ -686,6 +688,101 @@ Clean-clone CI of the one-run layout
    settle figures added to the convert run, and ``ci_time`` and
    ``rotate_shift`` stay in signoff/pending. Run: ``.ci/run`` on a clean
    clone of 4ee66a4.
+
+Second round on the converter benches
+   The trials below ran scratch variants of the decks of commit 4ee66a4 (the
+   one-run layout) on its worktree, with the extracted core, through a
+   scratch signoff configuration, one ngspice thread each, at slow and
+   -40 C unless named. None of them went into CI; what did is the last
+   entry.
+
+   Step limit and tolerances
+      The convert run with a 20 ns step limit took 12.8 k accepted and
+      2.8 k rejected time points but 79.5 k iterations, against 70.3 k at
+      5 ns: the longer steps took more iterations each. Code 61 and
+      fractional code 60.947 against 60.948. With reltol 1e-3 it took
+      66.2 k iterations (6 % fewer, fractional code 60.944), and with
+      chgtol 1e-13 61.2 k (13 % fewer, 63 rejected points, fractional code
+      60.957). The supply run stalled with each of these settings: at
+      137.98 us with a 10 ns limit, at 115.88 us with reltol 1e-3, and with
+      chgtol 1e-13 at 49.756 us and once more, in its second run at reltol
+      3e-4, at 49.755 us, so that point gave no figure. None of the settings
+      was taken.
+
+   Supply move inside ROTATE (V3)
+      Symptom: with the supply moved by a 1 us ramp from 0.2 us after the
+      strobe, inside the ROTATE before the pass at the other end, the supply
+      run at fast and 125 C (reltol 3e-4) gave a supply shift of -0.3198
+      LSB, where the bench with a run at each supply gave +0.0069 LSB there
+      (CI run of 8e0c330); spike shift +0.0006 and rotate shift +0.0174 LSB,
+      372.4 k iterations for five passes. Cause: the pass after the move
+      does not start from a settled core; the ROTATE is 3.2 us. Fix: the
+      move stays inside a pass that no figure reads. The same move at slow
+      and -40 C stalled at 138.16 us, and its second run has no reference
+      run at the same tolerance.
+
+   A resume after a stall starts the run again
+      Symptom: the logs of the stalled supply runs of the clean-clone run of
+      4ee66a4 print "run starting" eight times after the stall. Cause: once
+      the transient is aborted, ngspice has nothing to resume, and each
+      later ``resume`` of the control block starts a new transient from time
+      zero, which runs until that step's stop condition. Fix: the convert
+      and supply decks now check after every ``tran`` and ``resume`` that
+      the run reached the time or strobe that it waited for, and quit if it
+      did not, so that the bench script's second run starts at once.
+
+   Stalls at pointer steps: a block reproducer
+      A deck of core_bjt (extracted), core_loop and steering with the bias
+      loads, its pointer stepped every 2 us from 30 to 200 us (85 steps)
+      and the converter's solver settings (tests/cases/pointer_step_stall.sp,
+      run as a deck bench of a scratch configuration) stalls the same way
+      as the whole converter, "timestep too small" at 6.25e-21 s with the
+      first npn13G2 named: at slow and -40 C at 76.006 us, 6 ns after the
+      24th step, while typical at 27 C and fast at 125 C ran all 85 steps.
+      At slow and -40 C it stalled at 198.01, 62.01, 36.01 and 30.013 us with
+      reltol 4.5e-4, reltol 5.5e-4, abstol 10 nA and chgtol 1e-13. The
+      three stalls whose nodes were saved (76.006 us, 30.013 us with chgtol
+      1e-13, and the Gear run below) fall while the latch of one unit's
+      level shifter flips, left and right crossing and the output NOR half
+      way. Of the five full supply runs at slow and -40 C (the clean-clone
+      run of 4ee66a4 and the four trials above), four stalled, three of
+      them 5 to 30 ns after a strobe, where the pointer steps.
+
+   Stall attempt 4: the MIM capacitors' series resistor
+      At the stall the current in the 55 mOhm resistor inside the kit's
+      cap_cmim changed sign from one time point to the next, the ringing of
+      the trapezoidal rule on a pole of 1 to 30 fs. With plain capacitors of
+      the same value in place of cap_cmim (reproducer only) it still
+      stalled, at 98.01, 48.01 and 46.01 us in the last three settings
+      above. Not the cause.
+
+   Stall attempt 5: Newton or truncation error
+      With itl4 at 3 and at 100 the stall fell at the same time after the
+      same number of iterations, and with trtol 1000, which leaves the step
+      to the limit and the breakpoints, the step that stalled passed with
+      no rejected point. The step therefore collapses in the truncation
+      error control, on the charge of a device that changes faster than any
+      step resolves, and not in Newton. Gear and trap with xmu 0.45 stalled
+      at 7.17 us, where unit 0's level shifter flips during the supply ramp.
+
+   Stall attempt 6: the select rail
+      With the select rail's rppd resistor as a plain 100 kOhm resistor the
+      reproducer still stalled at the first step (chgtol 1e-13), and with a
+      select rail capacitor of 5 pF instead of 0.5 pF, which keeps the rail
+      from sagging by 0.45 V as the switch gates charge, it stalled at
+      34.01, 58.01 and 34.01 us. Not the cause. The device whose charge
+      collapses the step was not found; the stall needs the level shifter's
+      slow latch flip at ss and -40 C, with 1.08 V on its pull-downs.
+
+   What went into CI
+      Because a one-run supply point fails when its second run stalls too,
+      and a full run at slow and -40 C stalled in four of five runs, CI
+      keeps the bench layout of commit 6a9b050. It takes the checks after
+      every ``tran`` and ``resume`` above, and the startup schedule of
+      commit 4ee66a4, which was run at all twelve points on the cells of
+      this commit: ptat_error_pct -0.0037 to +0.0044 %, vce_max 1.018 to
+      1.215 V, rotate_error_pct 0.010 to 0.126 %, 1.25 M iterations in all,
+      from 9.5 k at 125 C to 369.5 k at slow, -40 C and 3.6 V.
 
 Crossed corners
 ---------------

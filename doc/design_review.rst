@@ -200,17 +200,26 @@ given.
        that no edge or droop is stepped over, and one supply run per point
        with several passes, were built (commit 4ee66a4), but their CI took
        longer than the old layout's, because accurate edges and droops keep
-       most of the time points and some runs stalled and ran twice. SETTLE
-       stays at 256 cycles (see V2).
+       most of the time points and some runs stalled and ran twice. A second
+       round (a 20 ns step limit, reltol 1e-3, chgtol 1e-13, the supply move
+       inside ROTATE) found nothing that fits, and the one-run supply points
+       stalled too often (R9), so CI keeps one run per supply case. Decks now
+       quit at a stall instead of running again from time zero. SETTLE stays
+       at 256 cycles (see V2).
      - run counts and CI time in the README; ``ci_time`` (pending)
    * - R9
      - moderate
      - Some supply cases stopped with "timestep too small" and were run again
        at reltol 1e-4, which cost a whole case each time and would cost a
        whole point in a run with several passes.
-     - Not fixed at its cause in three recorded attempts (design notes). The
-       supply bench still runs a stalled case once more at reltol 1e-4.
-     - design notes; ``solver_stalls`` (pending)
+     - Not fixed at its cause in six recorded attempts (design notes). A
+       block deck repeats the stall: it falls while a level shifter's latch
+       flips at ss and -40 C, in the truncation-error control; the MIM
+       capacitors' series resistor, the select rail's resistor and its sag
+       were ruled out. The supply bench still runs a stalled case once more
+       at reltol 1e-4.
+     - design notes; tests/cases/pointer_step_stall.sp; ``solver_stalls``
+       (pending)
    * - R10
      - moderate
      - At a pointer step the kick on e_q2 and the sag of the select rails
@@ -263,6 +272,9 @@ given.
        what that does to the next pass.
      - The supply moves inside a pass whose code is discarded, and the
        compared pass follows a ROTATE at constant supply (commit 4ee66a4).
+       Tried: a 1 us move inside the ROTATE gave a supply shift of -0.32 LSB
+       at fast and 125 C, against +0.007 LSB from separate runs, so the
+       discarded pass stays.
      - ``rotate_shift`` (pending)
    * - V4
      - minor
@@ -271,5 +283,6 @@ given.
      - A step limit or waveform is qualified on the spiked pass at slow and
        -40 C with the shifts within 0.005 LSB. The smooth clock and droops
        failed before that test could be read, because the solver stepped
-       over edges and droops.
+       over edges and droops, and the supply runs of the second round
+       stalled before they could be read.
      - design notes

@@ -162,5 +162,9 @@ Some supply cases stop with "timestep too small" at the looser tolerance (three 
 
 A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. In the clean-clone run of that commit (schematic, with core_bjt extracted), its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
 
-A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
+The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (by hand, `signoff sim signoff/gimslope.toml startup` on the cells of this commit) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
+
+A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
+
+A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes, and 5819 s in the landing run of commit 3635289), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
