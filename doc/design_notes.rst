@@ -781,8 +781,13 @@ Second round on the converter benches
       every ``tran`` and ``resume`` above, and the startup schedule of
       commit 4ee66a4, which was run at all twelve points on the cells of
       this commit: ptat_error_pct -0.0037 to +0.0044 %, vce_max 1.018 to
-      1.215 V, rotate_error_pct 0.010 to 0.126 %, 1.25 M iterations in all,
-      from 9.5 k at 125 C to 369.5 k at slow, -40 C and 3.6 V.
+      1.215 V, rotate_error_pct 0.00007 to 0.126 %, 1.25 M iterations in
+      all, from 9.5 k at 125 C to 369.5 k at slow, -40 C and 3.6 V (by hand,
+      and the same in CI). The clean-clone ``.ci/run`` of commit 57615e2,
+      which holds these decks, took 5724 s against 5819 s for the landing
+      run of 3635289, ended SIGNOFF OPEN with 9 of 17 rows met and the fault
+      caught, and ran three spiked supply cases twice after stalls (1.954,
+      1.956 and 30.85 us). Run: ``.ci/run`` on a clean clone of 57615e2.
 
 Crossed corners
 ---------------

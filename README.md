@@ -88,11 +88,11 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | supply_shift | within 1 LSB | fractional +0.0166, +0.0219, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
 | integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | CI run |
 | core_phase_margin | at least 60 deg | 85.9 to 87.7 deg (typical), 85.0 to 87.1 deg (fast), 86.6 to 88.3 deg (slow); replica loop 75.3 to 83.4 deg; loop gain at 10 Hz 75 to 88 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
-| ptat_startup | within 1 % | within 0.0067 % (largest at slow, 125 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| vce_max | at most 1.5 V | 1.216 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| ptat_startup | within 1 % | -0.0037 to +0.0044 % (largest at slow, -40 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | clean-clone CI run of commit 57615e2, the startup schedule of 4ee66a4 |
+| vce_max | at most 1.5 V | 1.215 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | clean-clone CI run of commit 57615e2 |
 | model rows, logic rows | | not built yet | | |
 
-The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.14 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
+The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.126 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; clean-clone CI run of commit 57615e2). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
 
 The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (the convert bench as committed, by hand with `signoff sim signoff/gimslope.toml convert --corner typical,slow,fast --at temp=-40,27,125` on a clean clone of commit 5f98c7d, whose benches are those of this commit, which gave the codes of the table above) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
 
@@ -162,9 +162,9 @@ Some supply cases stop with "timestep too small" at the looser tolerance (three 
 
 A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. In the clean-clone run of that commit (schematic, with core_bjt extracted), its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
 
-The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (by hand, `signoff sim signoff/gimslope.toml startup` on the cells of this commit) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
+The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (by hand with `signoff sim signoff/gimslope.toml startup`, and the same counts in the clean-clone CI run of commit 57615e2) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
 
 A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
 
-A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes, and 5819 s in the landing run of commit 3635289), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
+A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes, 5819 s in the landing run of commit 3635289, and 5724 s for commit 57615e2, whose run ended SIGNOFF OPEN with the same 9 of 17 rows met, caught the planted fault, and ran three supply cases twice after stalls), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
