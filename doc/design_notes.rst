@@ -774,6 +774,24 @@ Second round on the converter benches
       collapses the step was not found; the stall needs the level shifter's
       slow latch flip at ss and -40 C, with 1.08 V on its pull-downs.
 
+   Stall attempt 7: a more decisive level shifter (reproducer only)
+      With the level shifter's two pull-downs 6 um wide instead of 2 um (a
+      copy of the cells for the reproducer, not the product), the reproducer
+      at slow and -40 C ran all 85 pointer steps with each of the six
+      settings that had stalled with 2 um (reltol 4.5e-4, 5e-4 and 5.5e-4,
+      abstol 10 nA, chgtol 1e-13, and Gear, which had stalled at the supply
+      ramp). With 4 um three of four settings ran through and chgtol 1e-13
+      stalled at 42.01 us; with the loads three times longer instead
+      (l = 3 um) one of two stalled. The stall therefore needs the slow
+      tug-of-war of the latch at ss and -40 C, where 1.08 V on the 2 um
+      pull-downs barely overpowers the loads: in the Gear run the solver
+      took 5 ns steps up to the flip. The fix at the cause is a level
+      shifter that flips at once at the slow corner; it changes a block of
+      the product, so it waits for its own level_up, convert and supply runs
+      at every corner before the one-run layout is tried again. Runs: the
+      reproducer with each copy of the cells, about 100 k to 118 k
+      iterations for 200 us.
+
    What went into CI
       Because a one-run supply point fails when its second run stalls too,
       and a full run at slow and -40 C stalled in four of five runs, CI

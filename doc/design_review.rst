@@ -212,12 +212,14 @@ given.
      - Some supply cases stopped with "timestep too small" and were run again
        at reltol 1e-4, which cost a whole case each time and would cost a
        whole point in a run with several passes.
-     - Not fixed at its cause in six recorded attempts (design notes). A
-       block deck repeats the stall: it falls while a level shifter's latch
-       flips at ss and -40 C, in the truncation-error control; the MIM
-       capacitors' series resistor, the select rail's resistor and its sag
-       were ruled out. The supply bench still runs a stalled case once more
-       at reltol 1e-4.
+     - Not fixed yet. A block deck repeats the stall: it falls while a
+       level shifter's latch flips at ss and -40 C, in the truncation-error
+       control; the MIM capacitors' series resistor, the select rail's
+       resistor and its sag were ruled out, and with the pull-downs 6 um
+       wide instead of 2 um the block deck ran every pointer step with every
+       setting that had stalled (design notes, attempt 7). That change to
+       level_up waits for its own runs at every corner. The supply bench
+       still runs a stalled case once more at reltol 1e-4.
      - design notes; tests/cases/pointer_step_stall.sp; ``solver_stalls``
        (pending)
    * - R10
