@@ -787,10 +787,22 @@ Second round on the converter benches
       pull-downs barely overpowers the loads: in the Gear run the solver
       took 5 ns steps up to the flip. The fix at the cause is a level
       shifter that flips at once at the slow corner; it changes a block of
-      the product, so it waits for its own level_up, convert and supply runs
-      at every corner before the one-run layout is tried again. Runs: the
-      reproducer with each copy of the cells, about 100 k to 118 k
-      iterations for 200 us.
+      the product, so it waits for its own level_up, convert, supply and
+      startup runs at every corner. Runs: the reproducer with each copy of
+      the cells, about 100 k to 118 k iterations for 200 us.
+
+      The one-run supply deck of commit 4ee66a4 (reltol 5e-4, abstol 1 nA)
+      with the 6 um pull-downs in the worktree's level_up then ran at slow
+      and -40, 27 and 125 C and at fast and -40 and 125 C, four of them the
+      points that had stalled in the clean-clone run of 4ee66a4, and none
+      stalled: 255.7 k to 285.8 k iterations for five passes, spike shifts
+      -0.0009 to +0.0059 LSB, supply shifts +0.0005 to +0.0231 LSB and
+      rotate shifts +0.0104 to +0.1420 LSB (slow, -40 C). The supply shift
+      at slow and -40 C moved from -0.0604 to +0.0225 LSB with the change,
+      so the level shifter's strength reaches the code through the select
+      lines. The convert run at slow and -40 C gave code 61 and fractional
+      code 60.971 against 60.948. Typical and the other four points, the
+      level_up bench and the startup bench were not run with the change.
 
    What went into CI
       Because a one-run supply point fails when its second run stalls too,

@@ -217,8 +217,9 @@ given.
        control; the MIM capacitors' series resistor, the select rail's
        resistor and its sag were ruled out, and with the pull-downs 6 um
        wide instead of 2 um the block deck ran every pointer step with every
-       setting that had stalled (design notes, attempt 7). That change to
-       level_up waits for its own runs at every corner. The supply bench
+       setting that had stalled, and the one-run supply deck five points
+       with no stall (design notes, attempt 7). That change to level_up
+       waits for its own runs at every corner. The supply bench
        still runs a stalled case once more at reltol 1e-4.
      - design notes; tests/cases/pointer_step_stall.sp; ``solver_stalls``
        (pending)

@@ -164,7 +164,7 @@ A layout with one supply run per point (droops through power-up and two passes, 
 
 The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (by hand with `signoff sim signoff/gimslope.toml startup`, and the same counts in the clean-clone CI run of commit 57615e2) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
 
-A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. With the level shifter's pull-downs 6 um wide instead of 2 um, a copy of the cells in that block deck ran all 85 pointer steps with each of six settings that had stalled (by hand, extracted core); the change to level_up itself has not been run in the converter. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
+A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. With the level shifter's pull-downs 6 um wide instead of 2 um, a copy of the cells in that block deck ran all 85 pointer steps with each of six settings that had stalled (by hand, extracted core); with the same change in a worktree of commit 4ee66a4, its one-run supply deck ran at five points (slow at -40, 27 and 125 C, fast at -40 and 125 C) without a stall, where four of those points had stalled before (design notes, stall attempt 7). The change is not in the product yet: typical, the other points and the level_up and startup benches have not been run with it. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
 
 A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes, 5819 s in the landing run of commit 3635289, and 5724 s for commit 57615e2, whose run ended SIGNOFF OPEN with the same 9 of 17 rows met, caught the planted fault, and ran three supply cases twice after stalls), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
 
