@@ -729,7 +729,9 @@ Second round on the converter benches
       zero, which runs until that step's stop condition. Fix: the convert
       and supply decks now check after every ``tran`` and ``resume`` that
       the run reached the time or strobe that it waited for, and quit if it
-      did not, so that the bench script's second run starts at once.
+      did not, so that the bench script's second run starts at once. The
+      startup deck, which stops at eight times, has no such check yet; it
+      did not stall in its twelve runs of the clean-clone run of 57615e2.
 
    Stalls at pointer steps: a block reproducer
       A deck of core_bjt (extracted), core_loop and steering with the bias

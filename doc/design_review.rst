@@ -242,8 +242,8 @@ given.
      - The supply bench's script managed processes and started three or four
        ngspice runs per point beside signoff's own jobs.
      - Built in commit 4ee66a4 (one run per point, a script that only writes
-       the deck and reads the passes) and not in CI, with R8.
-     - ``rotate_shift`` (pending)
+       the deck and reads the passes) and not in CI, with R8 and R9.
+     - ``supply_processes`` (pending)
    * - R13
      - moderate
      - Ratios read as temperatures through the typical curve leave +1.1 C at

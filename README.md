@@ -156,13 +156,13 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The deck as committed, which only saves three more nodes, gave the same counts at all nine points by hand on a clean clone of commit 5f98c7d. The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the CPU time of each case: a quiet case of the same deck takes about 370 to 460 s CPU and a spiked one about 570 to 590 s.
+Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The deck as committed gave the same counts at all nine points in the clean-clone CI run of commit 57615e2 (its checks at a stall do not touch the analysis). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the counts and CPU time of each case; in the clean-clone CI run of commit 57615e2 (schematic with core_bjt extracted) a quiet case took 72.5 k to 93.7 k iterations (452 to 584 s CPU on the loaded machine) and a spiked one 96.7 k to 124.9 k (604 to 754 s), and the converter runs of that CI needed 3.77 M iterations in all (0.74 M in the nine convert runs, 3.04 M in the 30 supply cases), besides the first attempts of the cases that stalled.
 
-Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which takes about 750 to 900 s CPU and 175 k to 205 k iterations, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
+Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run of 8e0c330 and the same three in that of 57615e2: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which took 216 k to 229 k iterations (1323 to 1474 s CPU) in the run of 57615e2, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
 
 A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. In the clean-clone run of that commit (schematic, with core_bjt extracted), its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
 
-The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (by hand with `signoff sim signoff/gimslope.toml startup`, and the same counts in the clean-clone CI run of commit 57615e2) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
+The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (schematic with core_bjt extracted, by hand with `signoff sim signoff/gimslope.toml startup`, and the same counts in the clean-clone CI run of commit 57615e2) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
 
 A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. With the level shifter's pull-downs 6 um wide instead of 2 um, a copy of the cells in that block deck ran all 85 pointer steps with each of six settings that had stalled (by hand, extracted core); with the same change in a worktree of commit 4ee66a4, its one-run supply deck ran at five points (slow at -40, 27 and 125 C, fast at -40 and 125 C) without a stall, where four of those points had stalled before (design notes, stall attempt 7). The change is not in the product yet: typical, the other points and the level_up and startup benches have not been run with it. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
 
