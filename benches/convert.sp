@@ -10,12 +10,10 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches. reltol 5e-4 and a 5 ns step limit cut the run
-* against reltol 1e-4 and 2 ns. abstol 0.1 nA, 1e-4 of the core's branch
+* of switched-off branches. abstol 0.1 nA, 1e-4 of the core's branch
 * currents: with the default 1 pA some of these runs stalled at steps of
-* 6e-21 s in the npn13G2 convergence test, and with 0.1 nA all nine convert
-* runs complete (design notes).
-.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-10
+* 6e-21 s in the npn13G2 convergence test (design notes).
+.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-9
 
 * The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns
 * steps across the ramp stalled there. This source of zero amplitude only
@@ -25,10 +23,9 @@ vguard step_guard 0 pulse(0 0 0.3u 5n 5n 5n 20n 35)
 .control
 set num_threads=1
 * XSPICE parts make ngspice cut trtol to 1, which took 21 CPU minutes for one
-* pass. Every event here is locked to the clock source, whose edges are
-* breakpoints, so the normal trtol of 7 is kept. The step limit is 5 ns;
-* longer steps stalled at the enable edge until the comparator's out_mid and
-* the start-up's tr1 were held while disabled (design notes).
+* pass. The bridges' output edges are breakpoints and every event follows a
+* clock edge, so the normal trtol of 7 is kept. Steps of 4, 5 and 7 ns gave
+* fractional codes 0.03 LSB apart, and 10 ns stalled (design notes).
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -36,16 +33,16 @@ save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#
 + xconverter.xanalog.e_q2 xconverter.xanalog.vcm xconverter.xanalog.ibias_int
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
-* Run to the first valid strobe and 150 ns beyond it. A run that the solver
-* stops ("timestep too small") ends here, since a resume after it would start
-* the run again from time zero.
+* Run to the first valid strobe and 60 ns beyond it: the code bits are read
+* 50 ns after it. A run that the solver stops ("timestep too small") ends
+* here, since a resume after it would start the run again from time zero.
 stop when v(valid) > 0.6
 tran 5n 100u 0 5n uic
 if valid[length(valid) - 1] lt 0.6
   echo converter run stalled
   quit
 end
-let strobe_end = time[length(time) - 1] + 150n
+let strobe_end = time[length(time) - 1] + 60n
 delete all
 stop when time > strobe_end
 resume
@@ -57,13 +54,14 @@ end
 * run counts
 rusage all
 
+* R1 sits between e_q2 and vss
 let vcap = v(xconverter.xanalog.vint) - v(xconverter.xanalog.sum)
 let idd = -vsupply#branch
-* R1 sits between e_q2 and vss
 let r1 = v(xconverter.xanalog.e_q2)
 let vcm = v(xconverter.xanalog.vcm)
 let ibias = v(xconverter.xanalog.ibias_int)
 wrdata convert.dat vcap int_en ref_en valid idd r1 vcm ibias
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
+echo converter run finished
 .endc
 .end

@@ -76,48 +76,43 @@ save v(e_q2) i(vsum) i(vicore) i(visteer) i(viint) i(vicmp) v(base) v(c_rep) v(c
 * every later point, so each is deleted once met. The delete also clears the save list, which
 * the running analysis has already taken in.
 
-* ramp up and start
-stop when time gt 31u
-run
-
-* int_en and ref_en swap
-option trtol=7
-delete all
-stop when time gt 194u
-resume
-option trtol=1
-delete all
-stop when time gt 200u
-resume
-
-* enable cycle and restart
-option trtol=7
-delete all
-stop when time gt 214u
-resume
-option trtol=1
-delete all
-stop when time gt 261u
-resume
-
-* pointer step and integrate window
-option trtol=7
-delete all
-stop when time gt 444u
-resume
-option trtol=1
-delete all
-stop when time gt 466u
-resume
-
-* ramp down and off
-option trtol=7
-delete all
-stop when time gt 519u
-resume
+* The stretches: ramp up and start to 31 us, int_en and ref_en swap at 195 us, the enable
+* cycle and restart from 220 us, the pointer step and integrate window from 450 us, and the
+* ramp down from 520 us. Each stretch ends at its stop time, tight where it is 1 and loose
+* where it is 0. A run that the solver stops ("timestep too small") ends here, since a
+* resume after it would start the run again from time zero.
+compose stop_times values 31u 194u 200u 214u 261u 444u 466u 519u
+compose tight values 1 0 1 0 1 0 1 0
+let stretch = 0
+while stretch lt length(stop_times)
+  let stop_at = stop_times[stretch]
+  if stretch eq 0
+    stop when time gt $&stop_at
+    run
+  else
+    if tight[stretch] eq 1
+      option trtol=1
+    else
+      option trtol=7
+    end
+    delete all
+    stop when time gt $&stop_at
+    resume
+  end
+  if time[length(time) - 1] lt stop_at
+    echo startup run stalled
+    quit
+  end
+  let stretch = stretch + 1
+end
+* the ramp down to the end of the run
 option trtol=1
 delete all
 resume
+if time[length(time) - 1] lt 549u
+  echo startup run stalled
+  quit
+end
 rusage all
 
 * PTAT current (R1 voltage) after the ramp and after enable, against 205 us enabled

@@ -5,9 +5,11 @@
 * pull-downs
 * The right NMOS is driven at its source by in, so no 1.2 V inverter is needed, and with in low
 * it holds the latch reset while vdd ramps.
-* 2 um wide to overpower the loads with 1.08 V of gate drive
-XMdown_left left in vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdown_right right vdd_logic in vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 6 um wide to overpower the loads with 1.08 V of gate drive. At 2 um the flip at the slow
+* corner and -40 C was a slow tug-of-war with the loads, and the converter runs stalled in it
+* ("timestep too small" at a pointer step); at 6 um they did not (design notes).
+XMdown_left left in vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMdown_right right vdd_logic in vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled loads
 * narrow and long, so the pull-downs win at the slow corner

@@ -821,6 +821,76 @@ Second round on the converter benches
       caught, and ran three spiked supply cases twice after stalls (1.954,
       1.956 and 30.85 us). Run: ``.ci/run`` on a clean clone of 57615e2.
 
+Level shifter fix and the one-run layout
+----------------------------------------
+
+Stall attempt 8: 6 um pull-downs in the product
+   level_up's two pull-downs are now 6 um wide instead of 2 um (attempt 7),
+   and the one-run layout of commit 4ee66a4 is back: the smooth clock with
+   one breakpoint before each edge, smooth droops, one supply run per point
+   with five passes (seven at typical) and the rotate_shift row. The decks
+   keep the checks after every ``tran`` and ``resume`` of the second round,
+   and the startup deck now has them too, folded into one loop over its
+   stretches. With the new cells, by hand (``signoff sim
+   signoff/gimslope.toml BENCH --corner C``, one ngspice thread per run,
+   extracted core):
+
+   * level_up: at slow and -40 C the slowest edge, out_b rising, takes
+     8.54 ns against 14.90 ns with 2 um, and the fall of out 7.60 ns
+     against 13.96 ns; at fast and -40 C 2.06 to 3.53 ns. Both outputs
+     reach their rails at every corner at -40 and 125 C.
+   * supply, nine points: no run stalled (no "stalled:" line, every run
+     reached its last strobe at the first try). 255.6 k to 285.7 k
+     iterations for five passes at slow and fast, 296.2 k to 340.4 k for
+     seven at typical, 2.57 M in all. Spike shifts -0.0314 to +0.0128 LSB,
+     supply shifts +0.0005 to +0.0356 LSB, rotate shifts +0.0104 to
+     +0.1420 LSB (slow, -40 C, within the project's 0.15 LSB by 0.008 LSB).
+   * convert, nine points: no stall, including slow and 27 C, which had
+     stalled at the enable edge (1.957 us) with 2 um. The integer codes
+     are those of the CI run of 8e0c330 at all nine points (code errors
+     -0.959 to +0.586 LSB); 64.8 k to 77.3 k iterations, 0.63 M in all
+     (66.3 k at typical and 27 C).
+     Settle figures: the voltage across R1 within 0.006 %, vcm 0.0455 % at
+     fast and 125 C and 0.0173 % at slow and 27 C, the integrator's bias
+     0.0084 %, as before the change.
+   * startup, twelve points: ptat_error_pct -0.0036 to +0.0044 %, vce_max
+     1.216 V at most (fast, -40 C, 3.6 V), rotate_error_pct 0.117 % at
+     most (slow, -40 C, 3.6 V, against 0.126 % with 2 um); 1.26 M
+     iterations, 375.2 k of them at slow, -40 C and 3.6 V. No run stalled.
+
+   Qualification of the waveforms (V4), at slow and -40 C on the new
+   cells: the benches of commit 57615e2 (PULSE clock and droops, one run per
+   supply case) gave fractional codes of 60.979 with droops, 60.973 quiet
+   at 3.0 V and 60.985 at 3.6 V, a spike shift of +0.0065 LSB and a supply
+   shift of +0.0124 LSB. The one-run supply deck gives 60.974 for its first
+   pass with droops (0.005 LSB apart) and a spike shift of +0.0059 LSB
+   (0.0006 apart), and the new convert deck 60.971 quiet at 3.0 V (0.002
+   apart); integer code 61 in every pass. Its supply shift, +0.0225 LSB, is
+   0.010 LSB from the old one: the one-run deck compares pass 5 (unit 4 as
+   Q1) with pass 3 (unit 2), where the old bench compared two first passes
+   (unit 0), and the current ratio differs by unit in the extracted core
+   (0.47749 in pass 3, 0.47754 in pass 5, 0.0064 LSB apart as 128 times
+   the ratio; 0.47673 in pass 1, the rotate shift). The
+   convert deck run at 3.6 V there gave 60.983 (the old case 60.985), so
+   the new waveforms give a supply shift of +0.012 LSB between two first
+   passes, the old bench's +0.0124 LSB within 0.001 LSB: the waveforms
+   pass V4, and the 0.010 LSB comes from the passes that the one-run deck
+   compares. Runs: the supply and convert benches of
+   commit 57615e2 on a worktree with the 6 um cells; the convert bench at
+   slow, -40 C and 3.6 V (``--at vdd=3.6``).
+
+   Cost: with the stalls gone the converter runs need about 3.2 M
+   iterations (2.57 M in the nine supply runs, 0.63 M in the nine convert
+   runs) against the 2.0 M aimed at. In the supply run at slow and
+   -40 C a clock period with droops costs 51 accepted time points and a
+   quiet one 33 (counted from the run's written points), and the droops run
+   through power-up, SETTLE and two passes, which is 63 % of the run's
+   points. A quiet period cannot fall much below 20 points at the 5 ns step
+   limit, which the second round could not raise, and SETTLE stays at 256
+   cycles (settle, pending), so the 2.0 M are out of reach on these benches
+   without fewer or shorter passes. ``ci_time`` stays in signoff/pending with
+   the measured time.
+
 Crossed corners
 ---------------
 

@@ -196,33 +196,32 @@ given.
        iterations, because every clock period cost about 43 time points
        whatever the circuit did, and the supply bench ran 30 whole-converter
        cases from power-up.
-     - Not fixed. A smooth clock with one breakpoint before each edge, so
+     - In part. A smooth clock with one breakpoint before each edge, so
        that no edge or droop is stepped over, and one supply run per point
-       with several passes, were built (commit 4ee66a4), but their CI took
-       longer than the old layout's, because accurate edges and droops keep
-       most of the time points and some runs stalled and ran twice. A second
-       round (a 20 ns step limit, reltol 1e-3, chgtol 1e-13, the supply move
-       inside ROTATE) found nothing that fits, and the one-run supply points
-       stalled too often (R9), so CI keeps one run per supply case. Decks now
-       quit at a stall instead of running again from time zero. SETTLE stays
-       at 256 cycles (see V2).
+       with several passes are in CI, now that the stalls of R9 are gone:
+       the converter runs need 3.20 M iterations against 3.77 M, and no run
+       is repeated. A second round (a 20 ns step limit, reltol 1e-3, chgtol
+       1e-13, the supply move inside ROTATE) found nothing cheaper that
+       keeps the figures. A clock period costs 33 time points quiet and 51
+       with droops, and SETTLE stays at 256 cycles (see V2), so the 2.0 M
+       and the 45 minutes are not met. Decks quit at a stall instead of
+       running again from time zero.
      - run counts and CI time in the README; ``ci_time`` (pending)
    * - R9
      - moderate
      - Some supply cases stopped with "timestep too small" and were run again
        at reltol 1e-4, which cost a whole case each time and would cost a
        whole point in a run with several passes.
-     - Not fixed yet. A block deck repeats the stall: it falls while a
-       level shifter's latch flips at ss and -40 C, in the truncation-error
-       control; the MIM capacitors' series resistor, the select rail's
-       resistor and its sag were ruled out, and with the pull-downs 6 um
-       wide instead of 2 um the block deck ran every pointer step with every
-       setting that had stalled, and the one-run supply deck five points
-       with no stall (design notes, attempt 7). That change to level_up
-       waits for its own runs at every corner. The supply bench
-       still runs a stalled case once more at reltol 1e-4.
-     - design notes; tests/cases/pointer_step_stall.sp; ``solver_stalls``
-       (pending)
+     - Fixed at the cause. A block deck repeats the stall: it falls while a
+       level shifter's latch flips slowly at ss and -40 C, in the
+       truncation-error control; the MIM capacitors' series resistor, the
+       select rail's resistor and its sag were ruled out. level_up's
+       pull-downs are now 6 um wide instead of 2 um, and none of the nine
+       convert, nine supply and twelve startup runs stalled, including the
+       enable-edge stall at slow and 27 C (design notes, attempts 7 and 8).
+       The bench script keeps its second run as a fallback that prints a
+       "stalled:" line.
+     - design notes; tests/cases/pointer_step_stall.sp; level_up bench
    * - R10
      - moderate
      - At a pointer step the kick on e_q2 and the sag of the select rails
@@ -241,9 +240,9 @@ given.
      - minor
      - The supply bench's script managed processes and started three or four
        ngspice runs per point beside signoff's own jobs.
-     - Built in commit 4ee66a4 (one run per point, a script that only writes
-       the deck and reads the passes) and not in CI, with R8 and R9.
-     - ``supply_processes`` (pending)
+     - One ngspice run per point; scripts/converter_bench.tcl only writes
+       the deck, runs it and reads the passes.
+     - supply bench
    * - R13
      - moderate
      - Ratios read as temperatures through the typical curve leave +1.1 C at
@@ -257,9 +256,9 @@ given.
      - Every code but the first follows a ROTATE, and no row compared a pass
        after ROTATE with a first pass, so an error there could cancel.
      - The supply run's second pass minus its first, both with droops, held
-       within 0.15 LSB by a row of the project's own. Built in commit 4ee66a4
-       with the one-run supply bench and not in CI, with R8.
-     - ``rotate_shift`` (pending)
+       within 0.15 LSB by a row of the project's own: +0.010 to +0.142 LSB
+       over the nine points, the largest at slow and -40 C.
+     - ``rotate_shift`` row
    * - V2
      - moderate
      - A slow start that still meets ptat_startup can leave the first code
@@ -278,14 +277,16 @@ given.
        Tried: a 1 us move inside the ROTATE gave a supply shift of -0.32 LSB
        at fast and 125 C, against +0.007 LSB from separate runs, so the
        discarded pass stays.
-     - ``rotate_shift`` (pending)
+     - supply bench; design notes
    * - V4
      - minor
      - The plan qualified a longer step limit by codes within 0.02 LSB, more
        than the spike shifts themselves.
      - A step limit or waveform is qualified on the spiked pass at slow and
        -40 C with the shifts within 0.005 LSB. The smooth clock and droops
-       failed before that test could be read, because the solver stepped
-       over edges and droops, and the supply runs of the second round
-       stalled before they could be read.
+       with the edge guard, against the PULSE benches on the same cells:
+       spiked first pass 0.005 LSB apart, spike shift 0.0006 LSB apart,
+       supply shift between first passes 0.001 LSB apart. The one-run
+       supply shift is 0.010 LSB from the old one because it compares
+       passes at other pointer positions, not because of the waveforms.
      - design notes

@@ -2,8 +2,9 @@ Pointer-step stall reproducer: core, loop and steering with the converter's solv
 * Not a bench and not run by CI. It repeats the solver stall of the whole-converter runs
 * ("timestep too small" at 6.25e-21 s) in a block run of about three CPU minutes: run it as
 * a deck bench of a scratch signoff configuration at slow, so that the core is the extracted
-* one, and read "reached" (design notes, stalls at pointer steps). At slow and -40 C it
-* stalled at 76.006 us; typical and fast ran to 200 us.
+* one, and read "reached" (design notes, stalls at pointer steps). With level_up's pull-downs
+* 2 um wide it stalled at slow and -40 C at 76.006 us, and typical and fast ran to 200 us; with
+* the 6 um of the present cell it ran to 200 us at slow and -40 C (design notes, attempt 7).
 .include cells/core_bjt.spice
 .include cells/core_unit.spice
 .include cells/core_loop.spice

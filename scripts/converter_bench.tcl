@@ -1,0 +1,103 @@
+# Converter bench: one whole-converter ngspice run from benches/BENCH.sp, then its figures
+#   tclsh scripts/converter_bench.tcl convert|supply
+
+namespace eval converter {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # A run that ngspice stops with "timestep too small" is run once more at
+    # this tolerance, and the bench prints a "stalled:" line. The stalls fell
+    # in slow level shifter flips; with level_up's 6 um pull-downs no run of
+    # the nine points stalled (design notes), so this is a fallback.
+    variable retry_reltol 3e-4
+}
+
+proc converter::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+# The run deck: our own title, signoff's header and netlist, the kit's
+# buffers (a command bench's netlist has none), then the bench deck without
+# its title line. ngspice lowercases d_cosim's image path, so the folder
+# holds a copy of the image under the lowercased name.
+proc converter::write_deck {bench folder reltol} {
+    variable root
+
+    set channel [open [file join $root benches sequencer.spice] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {sim_args=\["\$ROOT/([^"]+)"\]} $text -> image]} {
+        error "benches/sequencer.spice names no image under \$ROOT"
+    }
+    set copy [file join $folder {$root} [string tolower $image]]
+    file mkdir [file dirname $copy]
+    file copy -force [file join $root $image] $copy
+
+    set channel [open [file join $root benches $bench.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set stdcells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice \
+        sg13g2_stdcell.spice]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "Gimslope $bench bench at [setting SIGNOFF_CORNER], [setting SIGNOFF_TEMP] C"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include $stdcells"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel [join [lrange $lines 1 end] \n]
+    if {$reltol ne ""} {
+        puts $channel "* second run after a solver stall"
+        puts $channel ".options reltol=$reltol"
+    }
+    close $channel
+}
+
+# One ngspice run in the folder. Returns the time of a solver stall, or ""
+# for a run that reached its end.
+proc converter::run {folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1}]
+    cd $here
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    if {[regexp {Timestep too small; time = ([-+0-9.eE]+)} $text -> time]} {
+        return $time
+    }
+    if {$status || ![regexp -line {^converter run finished} $text]} {
+        error "ngspice did not finish, see [file join $folder run.log]"
+    }
+    return ""
+}
+
+proc converter::main {arguments} {
+    variable root
+    variable retry_reltol
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {convert supply}} {
+        error "usage: converter_bench.tcl convert|supply"
+    }
+    set bench [lindex $arguments 0]
+    set folder [setting SIGNOFF_DIR]
+
+    write_deck $bench $folder ""
+    set stall [run $folder]
+    if {$stall ne ""} {
+        file rename -force [file join $folder run.log] [file join $folder run.stalled.log]
+        puts "stalled: the run stopped with timestep too small at $stall s;\
+            second run at reltol $retry_reltol"
+        write_deck $bench $folder $retry_reltol
+        set stall [run $folder]
+        if {$stall ne ""} {
+            error "the second run stalled too, at $stall s"
+        }
+    }
+    puts [exec tclsh [file join $root scripts ${bench}_post.tcl] $folder]
+}
+
+if {[catch {converter::main $argv} message]} {
+    puts stderr "$argv bench: $message"
+    exit 1
+}

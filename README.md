@@ -71,30 +71,31 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 8e0c330: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named, and say whether the core was schematic or extracted.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 8e0c330: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named, and say whether the core was schematic or extracted. level_up's pull-downs became 6 um wide after that CI run (design notes, stall attempt 8), and the convert, supply and startup rows below come from by-hand runs of the present benches on the present cells ("by hand, 6 um"): `signoff sim signoff/gimslope.toml BENCH --corner C` with the extracted core, one ngspice thread per run.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
-| code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
-| code | within 2 LSB | -0.017, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
-| code | within 2 LSB | -0.496, 0.331, -0.442 LSB at -40, 27, 125 C | fast | CI run |
-| analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | fractional +0.0067, +0.0024, -0.0058 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
-| spike_shift | within 1 LSB | fractional +0.0179, +0.0132, +0.0029 LSB; integer 0, 0, 0 | slow | CI run |
-| spike_shift | within 1 LSB | fractional +0.0076, +0.0043, +0.0011 LSB; integer 0, 0, 0 | fast | CI run |
-| supply_shift | within 1 LSB | fractional +0.0137, +0.0092, +0.0113 LSB at -40, 27, 125 C; integer 0, 0, 0 | typical | CI run |
-| supply_shift | within 1 LSB | fractional -0.0319, -0.0122, +0.0041 LSB; integer 0, +1, 0 | slow | CI run |
-| supply_shift | within 1 LSB | fractional +0.0166, +0.0219, +0.0069 LSB; integer 0, 0, 0 | fast | CI run |
+| code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | by hand, 6 um; the same in the CI run |
+| code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | by hand, 6 um; the same in the CI run |
+| code | within 2 LSB | -0.017, -0.959, 0.219 LSB at -40, 27, 125 C | slow | by hand, 6 um; the same in the CI run |
+| code | within 2 LSB | -0.496, 0.331, -0.442 LSB at -40, 27, 125 C | fast | by hand, 6 um; the same in the CI run |
+| analog_current | at most 100 uA | 42.8 uA | typical, 27 C | by hand, 6 um; the same in the CI run |
+| spike_shift | within 1 LSB | fractional -0.0314, +0.0041, +0.0035 LSB at -40, 27, 125 C; integer -1, -1, -1 | typical | by hand, 6 um |
+| spike_shift | within 1 LSB | fractional +0.0059, -0.0009, +0.0017 LSB; integer 0, 0, 0 | slow | by hand, 6 um |
+| spike_shift | within 1 LSB | fractional -0.0009, +0.0128, +0.0005 LSB; integer +1, 0, +1 | fast | by hand, 6 um |
+| supply_shift | within 1 LSB | fractional +0.0356, +0.0286, +0.0111 LSB at -40, 27, 125 C; integer 0, -1, +1 | typical | by hand, 6 um |
+| supply_shift | within 1 LSB | fractional +0.0225, +0.0231, +0.0172 LSB; integer 0, 0, 0 | slow | by hand, 6 um |
+| supply_shift | within 1 LSB | fractional +0.0046, +0.0143, +0.0005 LSB; integer 0, 0, 0 | fast | by hand, 6 um |
+| rotate_shift (the project's own) | within 0.15 LSB | fractional +0.0583, +0.0283, +0.0293 LSB (typical), +0.1420, +0.0323, +0.0274 LSB (slow), +0.0362, +0.0439, +0.0104 LSB (fast) at -40, 27, 125 C | all three | by hand, 6 um |
 | integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | CI run |
 | core_phase_margin | at least 60 deg | 85.9 to 87.7 deg (typical), 85.0 to 87.1 deg (fast), 86.6 to 88.3 deg (slow); replica loop 75.3 to 83.4 deg; loop gain at 10 Hz 75 to 88 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
-| ptat_startup | within 1 % | -0.0037 to +0.0044 % (largest at slow, -40 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | clean-clone CI run of commit 57615e2, the startup schedule of 4ee66a4 |
-| vce_max | at most 1.5 V | 1.215 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | clean-clone CI run of commit 57615e2 |
+| ptat_startup | within 1 % | -0.0036 to +0.0044 % (largest at slow, -40 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | by hand, 6 um |
+| vce_max | at most 1.5 V | 1.216 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | by hand, 6 um |
 | model rows, logic rows | | not built yet | | |
 
-The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four; the integer code moved by one count at one point (slow, 27 C, 3.0 V against 3.6 V). The fractional code differs from 128 I_P/I_R by -0.070 to +0.017 LSB over the nine points: -0.070 LSB at slow and -40 C, -0.051 LSB at slow and 27 C, and within 0.027 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.126 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; clean-clone CI run of commit 57615e2). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
+The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four. The integer code of a pass moved by one count in 7 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, the second pass (unit 1 as Q1) minus the first (unit 0), is +0.142 LSB at slow and -40 C, within the project's 0.15 LSB by 0.008 LSB; most of it is a current ratio that differs by unit in the extracted core (0.47673 with unit 0 as Q1 against 0.47749 to 0.47754 in the passes read after it), not a residue. The fractional code of the convert run differs from 128 I_P/I_R by -0.045 to +0.017 LSB over the nine points: -0.045 LSB at slow and -40 C, -0.025 LSB at slow and 27 C, and within 0.023 LSB elsewhere (by hand, 6 um). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.117 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; by hand, 6 um). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
 
-The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (the convert bench as committed, by hand with `signoff sim signoff/gimslope.toml convert --corner typical,slow,fast --at temp=-40,27,125` on a clean clone of commit 5f98c7d, whose benches are those of this commit, which gave the codes of the table above) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
+The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (by hand, 6 um, the runs of the table above) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
 
 Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
@@ -123,12 +124,12 @@ The project needs `signoff`, the sign-off command installed on these machines. `
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/, except the supply bench, which is a Tcl command (scripts/supply_bench.tcl) because the co-simulated sequencer runs only once per ngspice process. The whole converter runs the sequencer in Icarus through d_cosim. The clock comes from a 1 ns-edge source through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
+The transistor benches are plain ngspice decks in benches/. The convert and supply decks run through scripts/converter_bench.tcl, which writes one run deck from signoff's header and netlist, the kit's logic cells and the bench deck, runs it in one ngspice process, and reads its figures; a run that the solver stops ("timestep too small") is run once more at reltol 3e-4 with a "stalled:" line, which no run of the present cells needed. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) and one breakpoint 1 ns before each edge's middle, through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, settle_r1_pct, settle_vcm_pct, settle_ibias_pct, run counts |
-| supply | whole converter, one run with 100 mV, 2 ns droops on vdd at every clock edge from time zero, and quiet runs at 3.0 V, 3.6 V and the corner's own supply; a run that stalls in the solver is run once more at reltol 1e-4 | spike_shift_lsb, supply_shift_lsb (fractional), spike_code_shift, supply_code_shift (integer) |
+| supply | whole converter in one run: 100 mV, 2 ns droops on vdd at every clock edge from time zero through two passes, then quiet passes at the corner's own supply and at 3.0 and 3.6 V | spike_shift_lsb, supply_shift_lsb, rotate_shift_lsb (fractional), the integer shifts, run counts |
 | integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
 | core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
 | startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
@@ -137,7 +138,11 @@ The transistor benches are plain ngspice decks in benches/, except the supply be
 | level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
 | noise | core and steering into a held summing node, and the comparator at its trip point, in .noise | current and comparator noise, code_noise_128_lsb, code_noise_4096_lsb (an estimate) |
 
-The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The supply bench compares the first passes of its runs, because a pass after ROTATE still carries the settling of the pointer step. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE. scripts/dualslope.tcl computes these figures, and tests/dualslope.test checks it on synthetic runs (tests/synthetic.tcl) with known answers and on broken input.
+The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE.
+
+The supply run has droops from time zero through power-up, the first pass and the second, including the ROTATE between them. The droops stop 10 ns after the second code, between two clock edges. A quiet pass at the corner's own supply follows, and then each supply end that the corner's supply is not: the supply moves inside the INTEGRATE of a pass whose code is not read, and the compared pass follows a full ROTATE at the new supply (five passes at slow and fast, seven at typical). The spike shift is the second pass minus the quiet pass at the same supply, both after a ROTATE with the same droops as the pass itself. The supply shift is the quiet pass at 3.6 V minus the one at 3.0 V. The rotate shift is the second pass minus the first, so it sees both a first pass that starts after SETTLE and a pass that starts after a pointer step; its row, rotate_shift, is the project's own. The pointer moves by one unit every pass, so the passes that a shift compares have different units as Q1. The bench refuses a run in which a droop is missing from any clock edge of the first two passes, or a compared pass whose supply moved.
+
+scripts/dualslope.tcl and scripts/supply_post.tcl compute these figures. tests/dualslope.test and tests/supply.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes in both orders and at each supply layout, and on broken input.
 
 ## Noise
 
@@ -156,15 +161,12 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which every converter deck prints after its analysis. One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 24.2 k time points (23.0 k accepted, 1.2 k rejected) and 78.9 k Newton iterations (CI run), within the 30 k and 105 k aimed at; the nine convert runs take 21.3 k to 27.7 k time points and 72.6 k to 93.6 k iterations. The deck as committed gave the same counts at all nine points in the clean-clone CI run of commit 57615e2 (its checks at a stall do not touch the analysis). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA, and the integer codes are those of the earlier reltol 1e-4, 2 ns runs (fractional code within 0.003 LSB at typical and 27 C). The supply bench prints the counts and CPU time of each case; in the clean-clone CI run of commit 57615e2 (schematic with core_bjt extracted) a quiet case took 72.5 k to 93.7 k iterations (452 to 584 s CPU on the loaded machine) and a spiked one 96.7 k to 124.9 k (604 to 754 s), and the converter runs of that CI needed 3.77 M iterations in all (0.74 M in the nine convert runs, 3.04 M in the 30 supply cases), besides the first attempts of the cases that stalled.
+Run counts come from `rusage all`, which every converter deck and the startup deck print after their analysis. The figures here are by hand with `signoff sim signoff/gimslope.toml BENCH --corner C` on the present benches and cells (extracted core, one ngspice thread per run, up to 17 runs sharing the 8 cores, so the seconds are those of a loaded machine).
 
-Some supply cases stop with "timestep too small" at the looser tolerance (three of 30 in the CI run of 8e0c330 and the same three in that of 57615e2: typical and 125 C, fast and 27 C, fast and 125 C). The bench then runs that case once more at reltol 1e-4, which took 216 k to 229 k iterations (1323 to 1474 s CPU) in the run of 57615e2, and prints a "stalled:" line for it; the design notes give the attempts against the stall.
+One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 18.7 k time points (17.5 k accepted, 1.2 k rejected) and 66.3 k Newton iterations, within the 30 k and 105 k aimed at; the nine convert runs take 64.8 k to 77.3 k iterations, 0.63 M in all (480 to 574 s CPU each). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 1 nA. A supply run takes 255.6 k to 285.7 k iterations for five passes (slow and fast) and 296.2 k to 340.4 k for seven (typical), 2.57 M in all (1973 to 2595 s CPU each). The converter runs therefore need 3.20 M iterations, against 3.77 M for the 9 convert runs and 30 supply cases of the clean-clone CI run of commit 57615e2 and the 2.0 M aimed at. In the supply run at slow and -40 C a clock period costs 51 accepted time points while the droops run and 33 without them, and the droops run through power-up, SETTLE and the first two passes, 63 % of the run's points (design notes, stall attempt 8). No run stalled.
 
-A layout with one supply run per point (droops through power-up and two passes, then quiet passes at the corner's supply and at both supply ends) and a smooth clock with one breakpoint before each edge was built in commit 4ee66a4, with a row of the project's own for the shift of a pass after ROTATE. In the clean-clone run of that commit (schematic, with core_bjt extracted), its convert runs took 18.0 k to 21.2 k time points and 64.1 k to 87.3 k iterations (66.4 k at typical and 27 C, against 78.9 k here), and its supply runs 258.6 k to 338.4 k iterations each, about 3.2 M in all, against the 2.0 M aimed at. Its clean-clone `.ci/run` was on course for more than the 120 minutes that CI allows, because four of the nine supply runs stalled and ran again from power-up, so CI keeps the layout below. The design notes give the runs; the smooth clock without breakpoints let the solver step over whole clock edges and droops.
+The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points it took 1.26 M Newton iterations: 9.6 k to 10.4 k at 125 C, 54.9 k to 224.2 k at -40 C, and 375.2 k (1663 s CPU) at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up.
 
-The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points (schematic with core_bjt extracted, by hand with `signoff sim signoff/gimslope.toml startup`, and the same counts in the clean-clone CI run of commit 57615e2) it took 1.25 M Newton iterations and 194 k accepted time points: 9.5 k to 10.5 k iterations at 125 C, 52.7 k to 260.1 k at -40 C, and 369.5 k at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up and about 35 k of its points were rejected.
+The trials of the second round (design notes, second round on the converter benches) found that a 20 ns step limit costs more iterations than 5 ns, that reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations but stalled supply runs, and that a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. The stalls that made one supply run per point too risky then were traced to level_up's latch flipping slowly at the slow corner and -40 C (tests/cases/pointer_step_stall.sp repeats one in three minutes); with 6 um pull-downs none of the 30 runs above stalled.
 
-A second round of trials on the one-run layout (design notes, second round on the converter benches) found no setting that fits CI: a 20 ns step limit costs more iterations than 5 ns, reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations, and a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. Four of five full supply runs at slow and -40 C stalled, most at a pointer step, and one stalled again in its second run. A block deck (tests/cases/pointer_step_stall.sp) repeats the stall in three minutes: it falls while a level shifter's latch flips at the slow corner, in the truncation-error control and not in Newton. With the level shifter's pull-downs 6 um wide instead of 2 um, a copy of the cells in that block deck ran all 85 pointer steps with each of six settings that had stalled (by hand, extracted core); with the same change in a worktree of commit 4ee66a4, its one-run supply deck ran at five points (slow at -40, 27 and 125 C, fast at -40 and 125 C) without a stall, where four of those points had stalled before (design notes, stall attempt 7). The change is not in the product yet: typical, the other points and the level_up and startup benches have not been run with it. Until that stall is fixed, a run with several pointer steps is too likely to fail twice, so CI keeps one run per supply case.
-
-A clean-clone `.ci/run` takes about 80 to 100 minutes on this 8-core machine (4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, which also runs signoff/core.toml for about 6 minutes, 5819 s in the landing run of commit 3635289, and 5724 s for commit 57615e2, whose run ended SIGNOFF OPEN with the same 9 of 17 rows met, caught the planted fault, and ran three supply cases twice after stalls), against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. About 40 converter runs (nine convert runs and 30 supply cases, three to five of them run twice) need some 6 CPU hours between them, which is 47 minutes of eight cores at best; the block benches, the fault run and the serial tail of the supply bench (a point ends with its slowest case) make up the rest.
-
+Clean-clone `.ci/run` times on this 8-core machine with the earlier layout of 30 supply cases: 4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, 5819 s in the landing run of commit 3635289, and 5724 s for commit 57615e2, against the 45 minutes aimed at, so `ci_time` stays in signoff/pending. The one-run layout needs about 6.8 CPU hours for the converter runs and 1.5 for the startup runs on a loaded machine, which is over an hour of eight cores before the block benches, the drawn core's checks and the fault run.
