@@ -891,6 +891,23 @@ Stall attempt 8: 6 um pull-downs in the product
    without fewer or shorter passes. ``ci_time`` stays in signoff/pending with
    the measured time.
 
+Clean-clone CI of the level shifter fix
+   The clean-clone ``.ci/run`` of commit ca89060 took 5598 s and was green:
+   signoff/core.toml SIGNOFF PASS, gimslope SIGNOFF OPEN with 10 of 18 rows
+   met (the 9 of 17 binding rows and rotate_shift), the fault caught in
+   339 s. No run stalled, and every figure and run count equals the by-hand
+   runs above. The gimslope rows took 4807 s of CPU-bound work that needs
+   6.2 CPU hours for the converter runs and 1.5 for the startup runs, about
+   an hour of eight cores. The rest is order: signoff started the nine
+   convert runs, then the supply runs, so eight supply runs started together
+   and the ninth (fast, 125 C) about half an hour later, when one ended; the
+   startup runs came after the loop benches, and the slowest of them (slow,
+   -40 C, 3.6 V, 375.2 k iterations) ran alone for its last 10 to 20
+   minutes. Fix: none in this work. Shorter supply runs would shorten the
+   tail, and the startup run's ringing at each start-up (design notes,
+   startup bench) is most of its cost. Run: ``.ci/run`` on a clean clone of
+   ca89060, on an otherwise idle machine.
+
 Crossed corners
 ---------------
 

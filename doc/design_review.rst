@@ -204,7 +204,8 @@ given.
        1e-13, the supply move inside ROTATE) found nothing cheaper that
        keeps the figures. A clock period costs 33 time points quiet and 51
        with droops, and SETTLE stays at 256 cycles (see V2), so the 2.0 M
-       and the 45 minutes are not met. Decks quit at a stall instead of
+       and the 45 minutes are not met: the clean-clone CI run of ca89060
+       took 93 minutes. Decks quit at a stall instead of
        running again from time zero.
      - run counts and CI time in the README; ``ci_time`` (pending)
    * - R9
