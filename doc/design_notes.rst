@@ -908,6 +908,39 @@ Clean-clone CI of the level shifter fix
    startup bench) is most of its cost. Run: ``.ci/run`` on a clean clone of
    ca89060, on an otherwise idle machine.
 
+Solver tolerances on the 6 um cells (trials)
+   With the stalls gone, the tolerances that the second round had to drop
+   because they stalled were tried again toward the 2.0 M iterations. Each
+   is a scratch copy of the supply or convert deck of commit ca89060 with
+   one options line changed, run through a scratch signoff configuration
+   at slow and -40 C (``--at temp=-40 -j 1``, extracted core, one ngspice
+   thread), none in CI. Against the committed deck (264.1 k iterations;
+   spike shift +0.0059, supply shift +0.0225, rotate shift +0.1420 LSB;
+   first pass 60.974):
+
+   ======================  ==========  =======  =======  =======  ==========
+   options changed         iterations  spike    supply   rotate   first pass
+   ======================  ==========  =======  =======  =======  ==========
+   chgtol 3e-14            216.4 k     +0.0068  +0.0135  +0.1341  60.977
+   chgtol 5e-14            193.0 k     -0.0027  +0.0390  +0.1301  60.974
+   chgtol 1e-13            177.3 k     +0.0175  +0.0550  +0.1311  60.976
+   reltol 1e-3             224.7 k     -0.0225  +0.0179  +0.1287  60.970
+   reltol 1e-3, chgtol     159.9 k     +0.0098  +0.0587  +0.1216  60.969
+   1e-13
+   ======================  ==========  =======  =======  =======  ==========
+
+   None stalled, and every integer code was 61. The convert deck with
+   reltol 1e-3 and chgtol 1e-13 took 56.9 k iterations against 70.6 k (39
+   rejected points against 1164), fractional code 60.962 against 60.971.
+   The last setting would bring the converter runs to about 2.1 M
+   iterations, but every setting moves the supply or spike shift by more
+   than the 0.005 LSB that V4 allows (by 0.009 to 0.036 LSB), so none is
+   taken. The shifts wander by about 0.01 to 0.04 LSB over these settings
+   while the first pass stays within 0.005 LSB, so the next step is to
+   find how far the committed deck's own shifts sit from a tighter
+   reference (reltol 2.5e-4, say) before a looser setting is judged against
+   them. Runs: the scratch decks above, by hand.
+
 Crossed corners
 ---------------
 

@@ -167,6 +167,6 @@ One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one p
 
 The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points it took 1.26 M Newton iterations: 9.6 k to 10.4 k at 125 C, 54.9 k to 224.2 k at -40 C, and 375.2 k (1579 s CPU) at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up.
 
-The trials of the second round (design notes, second round on the converter benches) found that a 20 ns step limit costs more iterations than 5 ns, that reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations but stalled supply runs, and that a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. The stalls that made one supply run per point too risky then were traced to level_up's latch flipping slowly at the slow corner and -40 C (tests/cases/pointer_step_stall.sp repeats one in three minutes); with 6 um pull-downs none of the 30 runs above stalled.
+The trials of the second round (design notes, second round on the converter benches) found that a 20 ns step limit costs more iterations than 5 ns, that reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations but stalled supply runs, and that a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. The stalls that made one supply run per point too risky then were traced to level_up's latch flipping slowly at the slow corner and -40 C (tests/cases/pointer_step_stall.sp repeats one in three minutes); with 6 um pull-downs none of the 30 runs above stalled. On the 6 um cells, looser tolerances no longer stall: reltol 1e-3 with chgtol 1e-13 cut a supply run at slow and -40 C from 264.1 k to 159.9 k iterations (about 2.1 M for all converter runs), but it and each of four milder settings moved the spike or supply shift by 0.009 to 0.036 LSB, more than the 0.005 LSB that a new setting may move them, so the committed decks keep reltol 5e-4 (design notes, solver tolerances on the 6 um cells; scratch decks by hand, not in CI).
 
 The clean-clone `.ci/run` of commit ca89060, with the present benches, took 5598 s (93 minutes) and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 10 of its 18 rows met (the 9 of 17 binding rows of before and rotate_shift), the planted fault caught, and no run stalled. Its converter runs took 6.2 CPU hours and its startup runs 1.5, and the gimslope rows 80 minutes of the whole. Eight cores would do that work in about an hour, but signoff starts the runs in the order of the rows: the nine convert runs, then the supply runs, of which the ninth started about half an hour after the others, when one of them ended, and the startup runs after the loop benches, so the last startup run (slow, -40 C, 3.6 V) ran alone for its last 10 to 20 minutes. Earlier clean-clone runs with one supply run per case took 4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, 5819 s in the landing run of commit 3635289 and 5724 s for commit 57615e2. Against the 45 minutes aimed at, `ci_time` stays in signoff/pending.
