@@ -936,10 +936,16 @@ Solver tolerances on the 6 um cells (trials)
    iterations, but every setting moves the supply or spike shift by more
    than the 0.005 LSB that V4 allows (by 0.009 to 0.036 LSB), so none is
    taken. The shifts wander by about 0.01 to 0.04 LSB over these settings
-   while the first pass stays within 0.005 LSB, so the next step is to
-   find how far the committed deck's own shifts sit from a tighter
-   reference (reltol 2.5e-4, say) before a looser setting is judged against
-   them. Runs: the scratch decks above, by hand.
+   while the first pass stays within 0.005 LSB. A tighter reference,
+   reltol 2.5e-4 (324.8 k iterations), gave a spike shift of -0.0010, a
+   supply shift of +0.0273 and a rotate shift of +0.1387 LSB, first pass
+   60.977: the committed deck's own shifts sit 0.0069, 0.0048 and
+   0.0033 LSB from it, so at reltol 5e-4 the spike shift is already
+   resolved only to about 0.007 LSB, and each looser setting above is
+   0.008 to 0.031 LSB from the reference in one of its shifts. A looser
+   setting therefore costs resolution of the shifts, which the limits of
+   1 LSB leave room for but V4 does not. Runs: the scratch decks above, by
+   hand.
 
 Crossed corners
 ---------------
