@@ -942,7 +942,7 @@ Solver tolerances on the 6 um cells (trials)
    60.977: the committed deck's own shifts sit 0.0069, 0.0048 and
    0.0033 LSB from it, so at reltol 5e-4 the spike shift is already
    resolved only to about 0.007 LSB, and each looser setting above is
-   0.008 to 0.031 LSB from the reference in one of its shifts. A looser
+   0.012 to 0.031 LSB from the reference in its worst shift. A looser
    setting therefore costs resolution of the shifts, which the limits of
    1 LSB leave room for but V4 does not. Runs: the scratch decks above, by
    hand.
