@@ -10,9 +10,9 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches. abstol 0.1 nA, 1e-4 of the core's branch
-* currents: with the default 1 pA some of these runs stalled at steps of
-* 6e-21 s in the npn13G2 convergence test (design notes).
+* of switched-off branches. abstol 1 nA, about 1e-3 of the core's branch
+* currents: with the default 1 pA, and with 0.1 nA, some of these runs
+* stalled at steps of 6e-21 s in the npn13G2 convergence test (design notes).
 .options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-9
 
 * The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns

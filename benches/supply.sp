@@ -24,6 +24,8 @@ bdroop vdd vdd_moved v = -{droop_depth}*v(droop_on)*0.5*(
 * the corner's own supply, for the control block
 .csparam supply_corner={vdd}
 
+* solver settings and the guard on the supply ramp, the same as the convert
+* bench's, which gives their reasons
 .options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-9
 vguard step_guard 0 pulse(0 0 0.3u 5n 5n 5n 20n 35)
 

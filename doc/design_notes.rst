@@ -833,7 +833,7 @@ Stall attempt 8: 6 um pull-downs in the product
    and the startup deck now has them too, folded into one loop over its
    stretches. With the new cells, by hand (``signoff sim
    signoff/gimslope.toml BENCH --corner C``, one ngspice thread per run,
-   extracted core):
+   extracted core; the level_up bench has no core and is schematic):
 
    * level_up: at slow and -40 C the slowest edge, out_b rising, takes
      8.54 ns against 14.90 ns with 2 um, and the fall of out 7.60 ns
@@ -857,6 +857,17 @@ Stall attempt 8: 6 um pull-downs in the product
      1.216 V at most (fast, -40 C, 3.6 V), rotate_error_pct 0.117 % at
      most (slow, -40 C, 3.6 V, against 0.126 % with 2 um); 1.26 M
      iterations, 375.2 k of them at slow, -40 C and 3.6 V. No run stalled.
+
+   Startup loop's first stop missed
+      Symptom: the first cut of the startup deck's loop ran at fast,
+      125 C and 3.6 V with over 15 000 "stop_at: no such node" errors and gave no
+      figure. Cause: a ``stop when`` names its vector, which ngspice evidently
+      looks up while the analysis runs; before the first ``run`` the vector lives
+      in no plot of that analysis, so the first stop was never met. Fix:
+      the stop takes the value with ``$&stop_at``. Run: the startup bench
+      at fast, 125 C and 3.6 V, by hand, extracted core; with the fix it
+      gave the figures and 9.8 k iterations, within the 9.5 k to 10.5 k
+      that the earlier deck took at 125 C.
 
    Qualification of the waveforms (V4), at slow and -40 C on the new
    cells: the benches of commit 57615e2 (PULSE clock and droops, one run per
