@@ -1,4 +1,4 @@
-Gimslope convert bench: whole converter, one 128-cycle pass at pointer 0
+Gimslope convert bench: whole converter in one run, from power-up through quiet, drooped and supply-end passes
 * run: make bench B=convert C=typical
 
 .include cells/gimslope_analog.spice
@@ -6,7 +6,25 @@ Gimslope convert bench: whole converter, one 128-cycle pass at pointer 0
 .include benches/gimslope_converter.spice
 .include benches/converter_sources.spice
 
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* supply: ramp to the corner's own level, a move source for the supply ends
+* and the droops
+vsupply vdd_ramp 0 pwl(0 0 1u {vdd})
+vmove vdd_moved vdd_ramp pwl(0 0 1 0)
+
+* Droops of 100 mV centred on every clock edge, 1.5 ns wide at half depth
+* with 0.5 ns edges, as a pulse of 0.5 ns rise, 1 ns low and 0.5 ns fall.
+* A smooth waveform places no breakpoints. droop_on switches them, and is
+* only ever moved between two droops. They run through the supply ramp, the
+* reset release and the enable edge (the first 2 us), so that the start-up
+* under droops is exercised, and again over the drooped pass.
+.param droop_depth=0.1 droop_edge={0.5n/2.1972}
+vdroop_on droop_on 0 pwl(0 0 20n 0 21n 1 2.02u 1 2.03u 0)
+bdroop vdd vdd_moved v = -{droop_depth}*v(droop_on)*0.5*(
++ tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) + 0.75n)/{droop_edge})
++ - tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) - 0.75n)/{droop_edge}))
+
+* the corner's own supply, for the control block
+.csparam supply_corner={vdd}
 
 * Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
 * trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
@@ -29,24 +47,123 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save valid int_en ref_en xconverter.xanalog.vint xconverter.xanalog.sum vsupply#branch
+save valid int_en ref_en vdd vsupply#branch xconverter.xanalog.vint xconverter.xanalog.sum
 + xconverter.xanalog.e_q2 xconverter.xanalog.vcm xconverter.xanalog.ibias_int
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
-* Run to the first valid strobe and 60 ns beyond it: the code bits are read
-* 50 ns after it. A run that the solver stops ("timestep too small") ends
-* here, since a resume after it would start the run again from time zero.
+* Passes 1 and 2 are quiet at the corner's supply. Droops start 10 ns after
+* the strobe of pass 2 and stop 10 ns after the strobe of the last drooped
+* pass. The supply then moves to each supply end that the corner's supply
+* is not. The two settings below are the qualified layout (design notes,
+* one converter run per point): droop_passes is how many drooped passes run
+* (the last is read), and with move_in_rotate at 1 each move is a 1 us ramp
+* inside the ROTATE before the pass read at the new supply, together with
+* the end of the droops and the pointer step. With 0 it is a 5 us ramp
+* inside the INTEGRATE of a pass that no figure reads.
+let droop_passes = 1
+let move_in_rotate = 1
+
+let first_end = 3.0
+let second_end = 3.6
+let moves = 2
+if supply_corner lt 3.05
+  let first_end = 3.6
+  let moves = 1
+end
+if supply_corner gt 3.55
+  let moves = 1
+end
+let first_step = first_end - supply_corner
+let second_step = second_end - supply_corner
+
+* each move follows the strobe of the pass named
+let drooped_last = 2 + droop_passes
+let first_move_after = drooped_last
+if move_in_rotate eq 1
+  let second_move_after = drooped_last + 1
+  let last_pass = drooped_last + moves
+else
+  let second_move_after = drooped_last + 2
+  let last_pass = drooped_last + 2*moves
+end
+
+* A run that the solver stops ("timestep too small") ends here, since a
+* resume after it would start the run again from time zero.
 stop when v(valid) > 0.6
-tran 5n 100u 0 5n uic
+tran 5n 500u 0 5n uic
 if valid[length(valid) - 1] lt 0.6
   echo converter run stalled
   quit
 end
-let strobe_end = time[length(time) - 1] + 60n
+let pass = 1
+while pass lt last_pass
+  let strobe = time[length(time) - 1]
+
+  * droops on or off 10 ns after the strobe, between two clock edges
+  if pass eq 2 or pass eq drooped_last
+    let resume_at = strobe + 10n
+    delete all
+    stop when time > resume_at
+    resume
+    if time[length(time) - 1] lt resume_at
+      echo converter run stalled
+      quit
+    end
+    if pass eq 2
+      alter @vdroop_on[pwl] = [ 0 1 1 1 ]
+    else
+      alter @vdroop_on[pwl] = [ 0 0 1 0 ]
+    end
+  end
+
+  * supply moves
+  if pass eq first_move_after
+    if move_in_rotate eq 1
+      let first_start = strobe + 20n
+      let first_stop = first_start + 1u
+    else
+      let first_start = strobe + 4u
+      let first_stop = first_start + 5u
+    end
+    alter @vmove[pwl] = [ 0 0 $&first_start 0 $&first_stop $&first_step ]
+  end
+  if pass eq second_move_after and moves eq 2
+    if move_in_rotate eq 1
+      let second_start = strobe + 20n
+      let second_stop = second_start + 1u
+    else
+      let second_start = strobe + 4u
+      let second_stop = second_start + 5u
+    end
+    alter @vmove[pwl] = [ 0 0 $&first_start 0 $&first_stop $&first_step $&second_start $&first_step $&second_stop $&second_step ]
+  end
+
+  * step 200 ns past the strobe before waiting for the next one, since valid
+  * is still high at the strobe
+  let resume_at = strobe + 200n
+  delete all
+  stop when time > resume_at
+  resume
+  if time[length(time) - 1] lt resume_at
+    echo converter run stalled
+    quit
+  end
+  delete all
+  stop when v(valid) > 0.6
+  resume
+  if valid[length(valid) - 1] lt 0.6
+    echo converter run stalled
+    quit
+  end
+  let pass = pass + 1
+end
+
+* the code bits are read 50 ns after the last strobe
+let resume_at = time[length(time) - 1] + 60n
 delete all
-stop when time > strobe_end
+stop when time > resume_at
 resume
-if time[length(time) - 1] lt strobe_end
+if time[length(time) - 1] lt resume_at
   echo converter run stalled
   quit
 end
@@ -60,7 +177,7 @@ let idd = -vsupply#branch
 let r1 = v(xconverter.xanalog.e_q2)
 let vcm = v(xconverter.xanalog.vcm)
 let ibias = v(xconverter.xanalog.ibias_int)
-wrdata convert.dat vcap int_en ref_en valid idd r1 vcm ibias
+wrdata convert.dat vcap int_en ref_en valid idd r1 vcm ibias vdd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 echo converter run finished
 .endc

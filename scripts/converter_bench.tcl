@@ -1,5 +1,4 @@
-# Converter bench: one whole-converter ngspice run from benches/BENCH.sp, then its figures
-#   tclsh scripts/converter_bench.tcl convert|supply
+# Convert bench: one whole-converter ngspice run from benches/convert.sp, then its figures
 
 namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -76,10 +75,10 @@ proc converter::run {folder} {
 proc converter::main {arguments} {
     variable root
     variable retry_reltol
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {convert supply}} {
-        error "usage: converter_bench.tcl convert|supply"
+    if {[llength $arguments] != 0} {
+        error "usage: converter_bench.tcl"
     }
-    set bench [lindex $arguments 0]
+    set bench convert
     set folder [setting SIGNOFF_DIR]
 
     write_deck $bench $folder ""
@@ -94,7 +93,12 @@ proc converter::main {arguments} {
             error "the second run stalled too, at $stall s"
         }
     }
-    puts [exec tclsh [file join $root scripts ${bench}_post.tcl] $folder]
+    # the figures that the post script printed stand even where it then fails
+    set failed [catch {exec tclsh [file join $root scripts ${bench}_post.tcl] $folder} output]
+    puts $output
+    if {$failed} {
+        error "the figures are incomplete"
+    }
 }
 
 if {[catch {converter::main $argv} message]} {
