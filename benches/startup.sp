@@ -156,11 +156,15 @@ let core_own_supply_ua = (icore - iint - icmp)*1e6
 let steering_supply_ua = isteer*1e6
 print ip_ua ir_ua mu core_supply_ua core_own_supply_ua steering_supply_ua
 
-* settling after the pointer step: mean I_P over the integrate window against its settled value
+* settling after the pointer step: mean I_P over the integrate window against its settled value,
+* and the settled I_P of unit 0 (before the step) and unit 1 as Q1
+meas tran ip_unit0 avg i(vsum) from=444u to=450u
 meas tran ip_rotate avg i(vsum) from=453.2u to=466.0u
 meas tran ip_settled avg i(vsum) from=510u to=520u
 let rotate_error_pct = 100*(ip_rotate/ip_settled - 1)
-print rotate_error_pct
+let ip_unit0_ua = ip_unit0*1e6
+let ip_unit1_ua = ip_settled*1e6
+print rotate_error_pct ip_unit0_ua ip_unit1_ua
 wrdata startup_trace.txt v(e_q2) i(vsum) v(base)
 .endc
 .end

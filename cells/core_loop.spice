@@ -73,7 +73,12 @@ xmboff vcas enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1
 
 * PMOS cascode bias
 * long devices so that the bias tracks the core current at a fraction of it
-xmpcs pcas nb vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The sink has its own diode, copies of xmb and xmbb. On nb it followed vcas when the cascode
+* gate switches drew their charge at a pointer step, and pcas then rose by up to 37 mV for
+* several microseconds.
+xmpcb npc vbe_gate vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpcn npc npc vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcs pcas npc vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpcd pcas pcas vdd vdd sg13_hv_pmos w=0.7u l=40u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * bias outputs, a PTAT and a VBE share so that each is nearly flat
@@ -115,6 +120,11 @@ xcdp ptat_gate vdd cap_cmim w=18.26u l=18.26u
 xcdv vbe_gate vdd cap_cmim w=25.82u l=25.82u
 xcdc pcas vdd cap_cmim w=18.26u l=18.26u
 xcdn vcas vss cap_cmim w=18.26u l=18.26u
+* 5 pF on the Q2 emitters takes the emitter switches' charge at a pointer step. The unit
+* leaving Q2 turns off a few ns before the unit joining it turns on, and in that gap e_q2
+* fell by 160 mV, the Q2 units drew a 22 uA spike from ptat_gate, and ptat_gate (about 6 pF
+* of mirror gates) recovered with a 1.4 us time constant, well into INTEGRATE.
+xceq2 e_q2 vss cap_cmim w=57.74u l=57.74u
 * estimated wire loads; base, e_q2 and c_rep get theirs from the extracted core_bjt
 cwire_x x vss 20f
 cwire_ptat ptat_gate vss 50f
