@@ -62,7 +62,8 @@ xmri1 base ibr vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * 25 us to bring it down after enable. The start-up therefore pulls it down with a trickle copy.
 * minimum switch, off once sub is high
 xmpull_ibr ibr_pull sub ibr vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* a quarter of the trickle, as xmst: the full trickle put 0.5 uA into base at fast and -40 C and stalled the start-up
+* a quarter of the trickle, as xmst; the full trickle put about 0.5 uA into base at fast
+* and -40 C, and that start-up stalled
 xmpull_sink ibr_pull trg vss vss sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcrep g_rep vss cap_cmim w=31.62u l=31.62u
 xmroff g_rep enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
