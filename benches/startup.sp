@@ -138,6 +138,51 @@ end
 print vce_max_v
 print vce_replica_max_v
 
+* base ringing after each start-up, from the base's first pass through 0.5 V to 30 us,
+* and from its pass after enable to 260 us
+* Each 5 ns window (stepped by 2.5 ns) is read as its largest swing from the line through its ends, so a ramp or slow settling reads near zero and a step or a ring its full size.
+meas tran base_up when v(base)=0.5 rise=1
+meas tran base_restart when v(base)=0.5 rise=1 td=240u
+let ring_from = vector(2)
+let ring_to = vector(2)
+let ring_from[0] = base_up
+let ring_from[1] = base_restart
+let ring_to[0] = 30u
+let ring_to[1] = 260u
+let window = 0
+while window lt 2
+  let first = floor(length(time)*(1 - mean(time ge ring_from[window])) + 0.5)
+  let count = floor(length(time)*mean((time ge ring_from[window])*(time le ring_to[window] + 5n)) + 0.5)
+  let tw = time[first,first + count - 1]
+  let vw = v(base)[first,first + count - 1]
+  let base_ringing_mv = 0
+  let start = ring_from[window]
+  while start lt ring_to[window]
+    let i = floor(count*mean(tw lt start) + 0.5)
+    let j = floor(count*mean(tw le start + 5n) + 0.5) - 1
+    if j gt i
+      let rest = vw[i,j] - vw[i] - (vw[j] - vw[i])*(tw[i,j] - tw[i])/(tw[j] - tw[i])
+      let swing = 1e3*(vecmax(rest) - vecmin(rest))
+      if swing gt base_ringing_mv
+        let base_ringing_mv = swing
+      end
+    end
+    let start = start + 2.5n
+    * skip the windows that hold fewer than two points
+    if j le i
+      if i lt count - 1
+        if tw[i + 1] - 5n gt start
+          let start = tw[i + 1] - 5n
+        end
+      else
+        let start = ring_to[window]
+      end
+    end
+  end
+  print base_ringing_mv
+  let window = window + 1
+end
+
 * currents at pointer 0, and the supply of each block (the core's includes the two bias outputs)
 meas tran ip avg i(vsum) from=180u to=190u
 meas tran ir avg i(vsum) from=205u to=214u

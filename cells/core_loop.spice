@@ -101,6 +101,11 @@ xmkick x sub vdd vdd sg13_hv_pmos w=0.35u l=5u ng=1 as=0.119p ad=0.119p ps=1.38u
 * pcas comes from the driver current, which starts late, so it is pulled down with the kick;
 * otherwise the Q2 diode is cut off and ptat_gate collapses
 xmkpc vss sub pcas vdd sg13_hv_pmos w=0.35u l=20u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* vcas comes from the driver current as well, so the kick also lifts it. Without this, cold
+* and slow, the cascodes stayed off while the follower drove the base to 0.98 V, and the
+* saturated array rang at about 6 GHz for 0.1 us.
+* 40 um long to bound the lift: at 20 um vcas reached 2.6 V and a VCE 1.51 V (slow, -40 C, 3.6 V)
+xmkvc vcas sub vdd vdd sg13_hv_pmos w=0.35u l=40u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 * disable
 * minimum switches, they only hold idle nodes at a rail
