@@ -54,14 +54,15 @@ save valid int_en ref_en vdd vsupply#branch xconverter.xanalog.vint xconverter.x
 * Passes 1 and 2 are quiet at the corner's supply. Droops start 10 ns after
 * the strobe of pass 2 and stop 10 ns after the strobe of the last drooped
 * pass. The supply then moves to each supply end that the corner's supply
-* is not. The two settings below are the qualified layout (design notes,
-* one converter run per point): droop_passes is how many drooped passes run
-* (the last is read), and with move_in_rotate at 1 each move is a 1 us ramp
-* inside the ROTATE before the pass read at the new supply, together with
-* the end of the droops and the pointer step. With 0 it is a 5 us ramp
-* inside the INTEGRATE of a pass that no figure reads.
+* is not. The two settings below are the layout that the qualification runs
+* left (design notes, one converter run per point): droop_passes is how
+* many drooped passes run (the last is read; one qualified), and with
+* move_in_rotate at 1 each move is a 1 us ramp inside the ROTATE before the
+* pass read at the new supply, together with the end of the droops and the
+* pointer step, which did not qualify. With 0 it is a 5 us ramp inside the
+* INTEGRATE of a pass that no figure reads.
 let droop_passes = 1
-let move_in_rotate = 1
+let move_in_rotate = 0
 
 let first_end = 3.0
 let second_end = 3.6

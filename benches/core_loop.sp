@@ -58,19 +58,34 @@ vinjr b_rep_bjt b_rep dc 0 ac 0
 iinjr 0 b_rep dc 0 ac 0
 
 * operating-point hints, so the solver finds the running state and not the all-off one
-.nodeset v(base_bjt)=0.66 v(base_drv)=0.66 v(e_q2)=0.055 v(ptat_gate)={vdd-1.1} v(vbe_gate)={vdd-1.1}
-.nodeset v(pcas)={vdd-1.6} v(xloop.vcas)=1.7 v(xloop.nb)=0.9 v(xloop.sub)={vdd} v(xloop.x)=1.5
-.nodeset v(c_rep)=0.9 v(xloop.g_rep)=1.2 v(b_rep)=0.66 v(b_rep_bjt)=0.66
-.nodeset v(c0)=0.9 v(c1)=0.97 v(c2)=0.97 v(c3)=0.97 v(c4)=0.97 v(c5)=0.97 v(c6)=0.97 v(c7)=0.97 v(c8)=0.97
-.nodeset v(xloop.xunit0.g1)=1.7 v(xloop.xunit0.g2)=0
-.nodeset v(xloop.xunit1.g1)=0 v(xloop.xunit1.g2)=1.7
-.nodeset v(xloop.xunit2.g1)=0 v(xloop.xunit2.g2)=1.7
-.nodeset v(xloop.xunit3.g1)=0 v(xloop.xunit3.g2)=1.7
-.nodeset v(xloop.xunit4.g1)=0 v(xloop.xunit4.g2)=1.7
-.nodeset v(xloop.xunit5.g1)=0 v(xloop.xunit5.g2)=1.7
-.nodeset v(xloop.xunit6.g1)=0 v(xloop.xunit6.g2)=1.7
-.nodeset v(xloop.xunit7.g1)=0 v(xloop.xunit7.g2)=1.7
-.nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)=1.7
+* Each follows temperature (tn, set from the run's temperature below) as the typical corner's
+* operating point at -40, 27 and 125 C does, within about 70 mV, and the start-up's nodes
+* (sub, sdet, trg, ibr_pull) and the base-current readout ibr are hinted too. Without them the
+* solver settled, at one point or another, into a state with the start-up half on and the
+* replica off, or with the whole core off.
+.param tn=27
+.param vb={0.666 - 0.00133*(tn - 27)}
+.nodeset v(base_bjt)={vb} v(base_drv)={vb} v(b_rep)={vb} v(b_rep_bjt)={vb}
+.nodeset v(e_q2)={0.0551*(tn + 273.15)/300.15}
+.nodeset v(ptat_gate)={vdd - 1.11 - 0.00047*(tn - 27)} v(vbe_gate)={vdd - 1.112 + 0.0008*(tn - 27)}
+.nodeset v(pcas)={vdd - 1.6 + 0.0007*(tn - 27)} v(xloop.nb)={0.88 - 0.00085*(tn - 27)}
+.nodeset v(xloop.vcas)={1.705 - 0.0019*(tn - 27)} v(xloop.x)={1.478 - 0.0024*(tn - 27)}
+.nodeset v(c_rep)={0.876 - 0.0011*(tn - 27)} v(xloop.g_rep)={1.215 - 0.0029*(tn - 27)}
+.nodeset v(xloop.ibr)={vdd - 0.596 + 0.0011*(tn - 27)}
+.nodeset v(xloop.sub)={vdd} v(xloop.sdet)={vdd - 0.3} v(xloop.trg)=0.9 v(xloop.ibr_pull)=0.3
+.param vc1={0.945 - 0.00085*(tn - 27)}
+.nodeset v(c0)={0.879 - 0.0011*(tn - 27)} v(c1)={vc1} v(c2)={vc1} v(c3)={vc1} v(c4)={vc1}
+.nodeset v(c5)={vc1} v(c6)={vc1} v(c7)={vc1} v(c8)={vc1}
+.param vg={1.705 - 0.0019*(tn - 27)}
+.nodeset v(xloop.xunit0.g1)={vg} v(xloop.xunit0.g2)=0
+.nodeset v(xloop.xunit1.g1)=0 v(xloop.xunit1.g2)={vg}
+.nodeset v(xloop.xunit2.g1)=0 v(xloop.xunit2.g2)={vg}
+.nodeset v(xloop.xunit3.g1)=0 v(xloop.xunit3.g2)={vg}
+.nodeset v(xloop.xunit4.g1)=0 v(xloop.xunit4.g2)={vg}
+.nodeset v(xloop.xunit5.g1)=0 v(xloop.xunit5.g2)={vg}
+.nodeset v(xloop.xunit6.g1)=0 v(xloop.xunit6.g2)={vg}
+.nodeset v(xloop.xunit7.g1)=0 v(xloop.xunit7.g2)={vg}
+.nodeset v(xloop.xunit8.g1)=0 v(xloop.xunit8.g2)={vg}
 * The 1 TOhm shunts stand for junction leakage, as in the converter decks. At 27 C the slow
 * and fast corners need them: without them the operating point met a singular matrix at R1's
 * middle node, and the transient fallback left the loop with only 9 to 31 dB of gain. At the
@@ -80,12 +95,39 @@ iinjr 0 b_rep dc 0 ac 0
 
 .control
 set num_threads=1
+alterparam tn=$temp
+let shunts_on = 1
 if $temp ne 27
   alterparam shunts=0
-  reset
+  let shunts_on = 0
 end
-save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)
+reset
+save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr) v(vdd) v(e_q2) v(xloop.sub)
++ v(xloop.g_rep)
 op
+
+* The loop gain is read only in the running state: start-up off (sub near vdd), the replica
+* loop up (g_rep about 0.8 to 1.4 V when running, 0.04 V when not) and dVBE across R1. Other
+* solutions exist (the solver has found the start-up half on with the replica off, and the
+* whole core off), so an operating point that is not the running one is tried once more with
+* the other shunt setting, and if that fails too the bench prints no figure. Each ac analysis
+* below solves its operating point again with the same settings.
+let running = v(xloop.sub) gt v(vdd) - 0.3 and v(xloop.g_rep) gt 0.4 and v(e_q2) gt 0.03
+if running eq 0
+  echo operating point not the running state with shunts_on = $&shunts_on; trying the other setting
+  if shunts_on eq 1
+    alterparam shunts=0
+  else
+    alterparam shunts=1
+  end
+  reset
+  op
+  let running = v(xloop.sub) gt v(vdd) - 0.3 and v(xloop.g_rep) gt 0.4 and v(e_q2) gt 0.03
+  if running eq 0
+    echo operating point not the running state with either shunt setting; no figure
+    quit
+  end
+end
 
 * core loop, broken at the driver output
 ac dec 40 10 1g

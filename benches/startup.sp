@@ -16,9 +16,9 @@ ven en_src 0 pwl(0u 0 10u {vdd} 220u {vdd} 220.001u 0 240u 0 240.001u {vdd} 520u
 ren en_src en 1k
 ven_b en_b_src 0 pwl(0u 0 10u 0 220u 0 220.001u {vdd} 240u {vdd} 240.001u 0 520u 0 530u 0)
 ren_b en_b_src en_b 1k
-vint_en int_en_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 450u {vdd} 450.001u 0 453.2u 0 453.201u {vdd} 520u {vdd} 530u 0)
+vint_en int_en_src 0 pwl(0u 0 10u {vdd} 195u {vdd} 195.001u 0 215u 0 215.001u {vdd} 420u {vdd} 420.001u 0 423.2u 0 423.201u {vdd} 450u {vdd} 450.001u 0 453.2u 0 453.201u {vdd} 520u {vdd} 530u 0)
 rint_en int_en_src int_en 1k
-vint_en_b int_en_b_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 450u 0 450.001u {vdd} 453.2u {vdd} 453.201u 0 520u 0 530u 0)
+vint_en_b int_en_b_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 420u 0 420.001u {vdd} 423.2u {vdd} 423.201u 0 450u 0 450.001u {vdd} 453.2u {vdd} 453.201u 0 520u 0 530u 0)
 rint_en_b int_en_b_src int_en_b 1k
 vref_en ref_en_src 0 pwl(0u 0 10u 0 195u 0 195.001u {vdd} 215u {vdd} 215.001u 0 520u 0 530u 0)
 rref_en ref_en_src ref_en 1k
@@ -60,8 +60,8 @@ rsum sum sum_src 10k
 * truncation-error tolerance keep the solver from stalling on the 1 ns enable edge.
 .option rshunt=1e10 trtol=1
 
-* breakpoints on the starts of two averaged windows, which a 2 us step could jump
-vmark mark 0 pwl(0 0 214u 0 444u 0 445u 0)
+* breakpoints on the ends of averaged windows, which a 2 us step could jump
+vmark mark 0 pwl(0 0 214u 0 436u 0 444u 0 445u 0 466u 0)
 rmark mark 0 1k
 .tran 20n 550u 0 2u
 
@@ -77,12 +77,12 @@ save v(e_q2) i(vsum) i(vicore) i(visteer) i(viint) i(vicmp) v(base) v(c_rep) v(c
 * the running analysis has already taken in.
 
 * The stretches: ramp up and start to 31 us, int_en and ref_en swap at 195 us, the enable
-* cycle and restart from 220 us, the pointer step and integrate window from 450 us, and the
-* ramp down from 520 us. Each stretch ends at its stop time, tight where it is 1 and loose
+* cycle and restart from 220 us, an int_en cycle with no pointer step from 420 us, the pointer
+* step and integrate window from 450 us, and the ramp down from 520 us. Each stretch ends at its stop time, tight where it is 1 and loose
 * where it is 0. A run that the solver stops ("timestep too small") ends here, since a
 * resume after it would start the run again from time zero.
-compose stop_times values 31u 194u 200u 214u 261u 444u 466u 519u
-compose tight values 1 0 1 0 1 0 1 0
+compose stop_times values 31u 194u 200u 214u 261u 419u 437u 444u 466u 519u
+compose tight values 1 0 1 0 1 0 1 0 1 0
 let stretch = 0
 while stretch lt length(stop_times)
   let stop_at = stop_times[stretch]
@@ -201,15 +201,20 @@ let core_own_supply_ua = (icore - iint - icmp)*1e6
 let steering_supply_ua = isteer*1e6
 print ip_ua ir_ua mu core_supply_ua core_own_supply_ua steering_supply_ua
 
-* settling after the pointer step: mean I_P over the integrate window against its settled value,
-* and the settled I_P of unit 0 (before the step) and unit 1 as Q1
+* settling after the pointer step: mean I_P over the integrate window after the step against
+* unit 1's settled I_P, less the same figure for an int_en cycle with no step (edge_error_pct,
+* unit 0). Every pass, the first too, starts its INTEGRATE with that int_en edge, whose
+* switch charge is not a difference between passes; the step's own error is what makes the
+* rotate shift. Also the settled I_P of unit 0 (before the step) and unit 1 as Q1.
+meas tran ip_edge avg i(vsum) from=423.2u to=436.0u
 meas tran ip_unit0 avg i(vsum) from=444u to=450u
 meas tran ip_rotate avg i(vsum) from=453.2u to=466.0u
 meas tran ip_settled avg i(vsum) from=510u to=520u
-let rotate_error_pct = 100*(ip_rotate/ip_settled - 1)
+let edge_error_pct = 100*(ip_edge/ip_unit0 - 1)
+let rotate_error_pct = 100*(ip_rotate/ip_settled - 1) - edge_error_pct
 let ip_unit0_ua = ip_unit0*1e6
 let ip_unit1_ua = ip_settled*1e6
-print rotate_error_pct ip_unit0_ua ip_unit1_ua
+print rotate_error_pct edge_error_pct ip_unit0_ua ip_unit1_ua
 wrdata startup_trace.txt v(e_q2) i(vsum) v(base)
 .endc
 .end

@@ -73,20 +73,22 @@ xmroff2 ibr enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 * cascode gate bias: a replica cascode on a long NMOS diode puts the collectors near 0.9 V.
 * It is fed from the driver current, so it collapses with the core and stays bounded
 * when the base overshoots.
-xmb vcas vbe_gate vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmbr vcas vcas nb vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbb nb nb vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Four VBE units (about 0.8 uA): the cascode gate switches take their charge from vcas at a
+* pointer step, and at one unit vcas dipped 45 mV and was still 7 mV low when INTEGRATE began
+* 3.2 us later (slow, 125 C), with nb, pcas and I_P following it.
+xmb vcas vbe_gate vdd vdd sg13_hv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* replica cascode and diode scaled with xmb, so vcas and nb keep their voltages
+xmbr vcas vcas nb vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmbb nb nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmboff vcas enf_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS cascode bias
 * long devices so that the bias tracks the core current at a fraction of it
-* The sink has its own diode, copies of xmb and xmbb. On nb it followed vcas when the cascode
-* gate switches drew their charge at a pointer step, and pcas then rose by up to 37 mV for
-* several microseconds.
-xmpcb npc vbe_gate vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpcn npc npc vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcs pcas npc vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcd pcas pcas vdd vdd sg13_hv_pmos w=0.7u l=40u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+* Four times the first widths (about 0.8 uA): pcas carries about 1 pF of cascode gates and
+* decoupling, which the first sink took some 15 us to pull from vdd to its level after
+* enable (slow, 125 C, 3.0 V), and the PTAT current followed it.
+xmpcs pcas nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpcd pcas pcas vdd vdd sg13_hv_pmos w=2.8u l=40u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
 
 * bias outputs, a PTAT and a VBE share so that each is nearly flat
 * 4 PTAT units plus 1.2 VBE units give about 2 uA; cascodes at the core's density
@@ -107,7 +109,11 @@ xmtr2 trg enf_b tr1 vdd sg13_hv_pmos w=0.35u l=80u ng=1 as=0.119p ad=0.119p ps=1
 xmtrhold tr1 enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtrd trg trg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmst sub trg vss vss sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsdet sub ptat_gate vdd vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmsdet sdet ptat_gate vdd vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The detector is cascoded like the mirrors, so it reads their current and not ptat_gate alone:
+* with ptat_gate low but pcas at vdd no mirror conducts, and an uncascoded detector still held
+* sub high. That all-off state was an operating point of its own (core loop bench, 125 C).
+xmsdetc sub pcas sdet vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmsoff sub enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmkick x sub vdd vdd sg13_hv_pmos w=0.35u l=5u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 * pcas comes from the driver current, which starts late, so it is pulled down with the kick;
@@ -116,8 +122,10 @@ xmkpc vss sub pcas vdd sg13_hv_pmos w=0.35u l=20u ng=1 as=0.119p ad=0.119p ps=1.
 * vcas comes from the driver current as well, so the kick also lifts it. Without this, cold
 * and slow, the cascodes stayed off while the follower drove the base to 0.98 V, and the
 * saturated array rang at about 6 GHz for 0.1 us.
-* 40 um long to bound the lift: at 20 um vcas reached 2.6 V and a VCE 1.51 V (slow, -40 C, 3.6 V)
-xmkvc vcas sub vdd vdd sg13_hv_pmos w=0.35u l=40u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* 40 um long to bound the lift: at 20 um vcas reached 2.6 V and a VCE 1.51 V (slow, -40 C, 3.6 V).
+* Four times the first width, with the vcas generator: at 0.35 um the stronger generator held
+* vcas down at enable and the base rang again at -40 C.
+xmkvc vcas sub vdd vdd sg13_hv_pmos w=1.4u l=40u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * disable
 * minimum switches, they only hold idle nodes at a rail

@@ -1181,3 +1181,196 @@ Core loop operating point at 27 C
    point now converges by gmin stepping. Runs: the slow and fast 27 C
    decks by hand with each shunt, then ``signoff sim signoff/core.toml
    core_loop`` at the three corners.
+
+One converter run per point and the settled core
+------------------------------------------------
+
+Each corner point now runs the converter once (benches/convert.sp): droops
+over the supply ramp, the reset release and the enable edge (the first
+2 us), then a quiet SETTLE, passes 1 and 2 quiet at the corner's supply,
+pass 3 with a droop on every clock edge from 10 ns after the strobe of
+pass 2 to 10 ns after its own, and then the supply ends. The supply bench
+is gone; the convert run prints every converter figure. Unless named
+otherwise, the runs below are ``signoff sim signoff/gimslope.toml BENCH``
+by hand at the named point, with core_bjt extracted and the other blocks
+as schematics, one ngspice thread per run.
+
+Qualification of the first drooped pass and of the supply move
+   The plan reads the first drooped pass, and moves the supply inside a
+   ROTATE, only where runs at slow and -40 C and at fast and 125 C show the
+   pass within 0.01 LSB. On the cells of the three branches merged in
+   commit c56eca8 (scratch copies of the convert deck with two drooped
+   passes, and a second copy with the supply steps at zero run at the other
+   supply end as the reference), by hand:
+
+   * first drooped pass against the second, whose ROTATE also carries
+     droops: 61.0549 against 61.0609 at slow and -40 C (0.006 LSB), and
+     107.4684 against 107.4688 at fast and 125 C (0.0004 LSB). The first
+     drooped pass is read, and the run has one.
+   * supply move, a 1 us ramp inside the ROTATE before the pass read at
+     the new supply, together with the end of the droops and the pointer
+     step: 60.7327 at 3.6 V against 61.0724 in the reference pass of the
+     same number at 3.6 V (slow, -40 C; -0.34 LSB), and 107.7259 at 3.0 V
+     against 107.4584 (fast, 125 C; +0.27 LSB). Not qualified: each move
+     stays a 5 us ramp inside the INTEGRATE of a pass that no figure reads
+     (``move_in_rotate`` at 0), five passes at slow and fast and seven at
+     typical. The reference runs took 237.0 k and 256.3 k iterations.
+
+   The move was tried again on the cells of the next note less the
+   start-up detector's cascode, with the committed layout (one drooped
+   pass) and each move inside ROTATE, against a reference run with the
+   supply steps at zero at the other supply end, same pass number: at
+   slow and -40 C pass 4 read 60.7290 at 3.6 V against 61.0541 (-0.325
+   LSB), and at fast and 125 C 107.7124 at 3.0 V against 107.4533
+   (+0.259 LSB). The current ratio of that pass was itself off (0.47647
+   against 0.47731, and 0.84001 against 0.83946), so the core and the
+   mirrors, not the residues, had not settled after a 0.6 V ramp in
+   1 us. Not qualified; the discarded passes stay. These runs took
+   185.2 k and 196.6 k iterations with four passes, and 207.3 k at
+   typical and 27 C with five.
+
+The rotate shift is settling (R15)
+   Symptom: after a pointer step the mean of I_P over the INTEGRATE window
+   that starts 3.2 us later was 0.117 % above its settled value at slow,
+   -40 C and 3.6 V (startup bench), while both units settle to the same
+   current. Cause, found in three steps:
+
+   1. The emitter switches break before they make, so for a few ns at the
+      step no unit joins Q2: e_q2 fell by 162 mV, the Q2 units drew a 22 uA
+      spike from ptat_gate, and ptat_gate (about 6 pF of mirror gates at
+      4.5 uS) recovered with a time constant near 1.4 us. Fix: 5 pF
+      cap_cmim from e_q2 to vss, which takes the switches' charge (2 pF
+      left 0.0195 %, 5 pF 0.0083 % there).
+   2. A separate diode for the pcas sink, so that nb no longer carried the
+      cascode gates' kick to pcas, moved the figure from 0.118 % to
+      0.114 % alone. With both, the twelve startup points gave -0.0167 to
+      +0.0066 % (the CI run of commit c56eca8), but the core loop bench
+      found no operating point at typical and 125 C there, in that CI run
+      and by hand: with each of the three merged branches alone, only the
+      one with the separate diode failed (the others gave 85.89 deg). The
+      separate diode was taken out; the nine core loop points then gave
+      86.19 to 90.33 deg.
+   3. With the 5 pF alone the twelve points gave -0.0132 to +0.0104 %,
+      three outside 0.01 %. A scratch deck with an int_en cycle and no
+      pointer step at 420 us split the figure: the int_en edge alone, the
+      charge of the sum switch as it turns on, gave -0.019 % at fast,
+      -40 C and 3.0 V and -0.0006 % at slow, -40 C and 3.6 V, and the step
+      less the edge +0.0050 %, +0.0091 % and +0.0156 % (fast -40 C 3.0 V,
+      slow -40 C 3.6 V, slow 125 C 3.6 V). Every pass starts its INTEGRATE
+      with that edge, after ZERO or after ROTATE, so it is no difference
+      between passes. With all nodes saved at slow, 125 C and 3.6 V, vcas
+      dipped 45 mV at the step and was still 6.6 mV low when INTEGRATE began,
+      nb followed it (-30 mV, then -4.4 mV), pcas rose by up to 32 mV, and
+      I_P was 0.04 % high 1 us into INTEGRATE. Twice and four times the
+      pcas generator's current changed nothing (+0.0162 %, +0.0172 %), and
+      an ideal pcas left +0.0119 %, so vcas was the slow node: its
+      generator ran on one VBE unit, about 0.2 uA.
+
+   Fix: the vcas generator (xmb, xmbr, xmbb) at four units, with the
+   start-up's vcas lift (xmkvc) and the pcas generator (xmpcs, xmpcd)
+   scaled with it (see the next notes). The startup deck now prints
+   rotate_error_pct as the step's error less the edge's (edge_error_pct,
+   also printed). Over the twelve startup points on the committed cells:
+   rotate_error_pct -0.0025 to +0.0040 %, edge_error_pct -0.019 to
+   +0.0015 %; core loop phase margin 86.24 to 90.46 deg at the nine points (replica loop 75.2 to 83.4 deg). Runs: the startup bench at
+   the named points with scratch decks and scratch cells, then ``signoff
+   sim signoff/gimslope.toml startup`` and ``core_loop`` at the three
+   corners.
+
+   The int_en edge's charge comes once per pass, at most -0.019 % of a
+   pass's I_P charge (about 0.012 LSB of a 128-cycle code, fast and
+   -40 C); the sum switch's turn-off at the end of INTEGRATE returns part
+   of it, which the startup bench does not read. It was not traced
+   further: the steering block's dump node sits 53 mV below sum there
+   (1.756 V against 1.809 V), which with the ip node's estimated 10 to
+   15 fF accounts for less than half of it.
+
+Start-up ringing (R16)
+   Symptom: at slow, -40 C and 3.6 V the base stepped down by 40 mV at the
+   end of the supply ramp and rang near 6 GHz for 0.1 us, and the run took
+   375.2 k iterations against about 10 k at 125 C. Cause: vcas comes from
+   the driver current, which starts late. At 9.1 us the collector cascodes
+   were still off while the follower drove the base to 0.985 V, the array
+   saturated, and its collectors and emitters rang with the base. Fix: the
+   start-up kick lifts vcas too (xmkvc, a PMOS from vdd gated by sub, 0.35
+   by 40 um; at 20 um long vcas reached 2.6 V and VCE 1.51 V). At the slow
+   corner the four startup points then took 9.1 k to 11.0 k iterations
+   against 10.0 k to 375.2 k, and the ringing fell from 41.8 mV to below
+   0.001 mV. But at typical and fast, -40 C and 3.6 V, the restart after
+   enable still read 23.3 and 24.0 mV: the base rose to 0.96 V before the
+   cascodes came on. With the vcas generator at four units it read 26 mV
+   at slow, -40 C and 3.6 V too (20.7 k iterations), so xmkvc is four
+   times wider (1.4 um), and the startup deck's base_ringing_mv is now at
+   most 0.0005 mV at all twelve points, both start-ups.
+
+pcas after enable at slow and 125 C
+   Symptom: with the vcas lift four times wider, ptat_startup read 5.72 %
+   at slow, 125 C and 3.0 V, 20 us after enable (0.85 % on the cells
+   before). Cause: after enable pcas must fall from vdd to about vdd -
+   1.5 V, and its sink of about 0.2 uA took some 15 us to pull its 1 pF of
+   cascode gates and decoupling there; I_P follows pcas. A lift of 0.7 um
+   and of 1.0 um gave 4.73 % and 6.62 %, so the lift is not the cause.
+   Fix: the pcas generator at four times its current (xmpcs 4 um, xmpcd
+   2.8 um): ptat_startup -0.336 % at worst over the twelve points, and
+   -0.320 % with the detector's cascode of the next note.
+   Tried: the kick's pcas pull-down (xmkpc) four times wider instead left
+   2.97 % after the ramp at slow, 125 C and 3.0 V.
+
+Startup cost
+   Over its twelve points the startup deck now takes 0.128 M iterations:
+   11.5 k to 12.0 k at -40 C and 9.2 k to 9.9 k at 125 C, against 1.26 M
+   in the CI run of commit ca89060. The int_en cycle with no step added
+   about 0.5 k a point. Its trtol 1 stretches were not shortened: they
+   cover the two start-ups, the enable edges and the windows that its
+   figures read.
+
+vcm after SETTLE (V9)
+   Symptom: vcm was 0.046 % from its final value at the end of SETTLE at
+   fast and 125 C, and at slow and 27 C vcm, the integrator's bias and the
+   voltage across R1 began to move about 3 us before SETTLE ended. Cause:
+   the base-current readout ibr is held at vdd while the core is off, and
+   after enable only the replica's few nA of base current pulled it down,
+   30 to 40 mV a microsecond. It arrived 18 to 26 us after enable, and the
+   base-current injection and with it the core's current moved then: the
+   overshoot at fast and 125 C and the late move at slow and 27 C (where
+   vcm's true error was 0.171 %, larger than the extrapolation had shown).
+   Fix: the start-up pulls ibr down through a switch gated by sub
+   (xmpull_ibr) into a quarter of the trickle (xmpull_sink, 0.5 by 40 um);
+   a full trickle copy (10 um long) put about 0.5 uA into the base at fast
+   and -40 C, and that start-up stalled at 4.34 us. With the fix every
+   settle figure was within 0.0021 % at 256 cycles in scratch decks at the
+   two points, but at 192 cycles vcm was -0.083 % off at slow and 125 C, so
+   SETTLE stays at 256 cycles.
+
+Core loop operating point with the stronger pcas generator
+   Symptom: with the pcas generator at four times its current the core
+   loop bench found no running operating point at typical and 125 C and
+   at slow and 125 C (loop gain at 10 Hz -85 and -50 dB), and at slow and
+   27 C the replica loop had no unity-gain frequency. With the first pcas
+   generator and the lift at 0.35 um, slow and 27 C failed the same way.
+   Cause: the core has other operating points, which the solver's source
+   stepping reaches once gmin stepping fails. At 125 C: pcas at vdd,
+   ptat_gate at 0.02 V and sub high, so no mirror conducts while the
+   start-up detector, which read ptat_gate alone, saw a running core. At
+   slow and 27 C: sub at 1.07 V, the start-up half on, and the replica's
+   base at 0.02 V. Fix, in the circuit: the detector is cascoded like the
+   mirrors (xmsdetc, gate pcas), so with pcas at vdd it reads no current
+   and the start-up runs; the first state is then no operating point, and
+   the startup bench is unchanged by it (ptat_startup -0.320 % at worst,
+   no ringing). In the bench: the hints follow temperature and cover the
+   start-up's nodes and ibr, and the loop gain is read only when the
+   operating point is the running one (sub near vdd, g_rep up, dVBE
+   across R1), after a second try with the other shunt setting; otherwise
+   the bench prints no figure. Tried: hints on the start-up's nodes alone
+   passed slow and 27 C but not typical and 125 C, shunts on at 125 C
+   alone passed typical and 125 C. Runs: the core loop bench by hand at
+   the failing points with the node voltages printed, then ``signoff sim
+   signoff/gimslope.toml core_loop`` at the three corners.
+
+Core loop operating point with a separate pcas diode
+   Symptom: in the CI run of commit c56eca8 the core loop bench at typical
+   and 125 C gave no unity-gain frequency, so core_phase_margin failed in
+   both configurations. Cause: the operating point with the separate pcas
+   sink diode (xmpcb, xmpcn); not traced further. Fix: the diode was taken
+   out (see the rotate shift above). Run: that CI run, and the core loop
+   bench at the three corners by hand with each merged branch alone.

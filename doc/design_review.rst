@@ -9,7 +9,11 @@ a reading of the first landed converter, its benches and waveforms, together
 with converter and block runs at the three corners. Findings R8 to R13 came
 from a reading of the drawn core, the closed corners and a clean-clone CI run,
 and V1 to V4 from a reading of the cheaper bench layout that answers R8, made
-before that layout was built. No limit was eased for any of them.
+before that layout was built. Findings R14 to R17 came from a reading of the
+one-run supply bench and the level shifter fix, with block runs of the core
+at a pointer step and at start-up, and V5 to V10 from a reading of the plan
+for one converter run per point, made before it was built. No limit was
+eased for any of them.
 
 The last column names the bench or row that shows the case. Where that bench
 or row is not built yet, the case stands in ``signoff/pending`` under the key
@@ -188,7 +192,8 @@ given.
      - A power-up preset in level_up, so that every control line is defined
        before vdd_logic can set the latches, and clamps on the collectors
        while disabled.
-     - supply bench, whose spiked run has droops from time zero; design notes
+     - convert bench, whose droops run through the supply ramp, the reset
+       release and the enable edge (V10); design notes
    * - R8
      - serious
      - CI took 86 to 97 minutes on 8 cores, against 120 at most, before the
@@ -204,10 +209,11 @@ given.
        1e-13, the supply move inside ROTATE) found nothing cheaper that
        keeps the figures. A clock period costs 33 time points quiet and 51
        with droops, and SETTLE stays at 256 cycles (see V2), so the 2.0 M
-       and the 45 minutes are not met: the clean-clone CI run of ca89060
+       and the 45 minutes were not met: the clean-clone CI run of ca89060
        took 93 minutes. Decks quit at a stall instead of
-       running again from time zero.
-     - run counts and CI time in the README; ``ci_time`` (pending)
+       running again from time zero. R14 takes this further with one
+       converter run per point.
+     - run counts and CI time in the README; see R14
    * - R9
      - moderate
      - Some supply cases stopped with "timestep too small" and were run again
@@ -229,7 +235,9 @@ given.
        make rotate_error_pct 0.0005 % to 0.14 % over the corners, largest
        when cold, which the one-point trim does not remove.
      - The model takes the ROTATE settling at each of its temperatures from a
-       block run with the real pointer step.
+       block run with the real pointer step. Since R15's fix the core
+       settles within ROTATE (rotate_error_pct within 0.004 %), so what the
+       model takes is small.
      - ``model_error`` (pending, model not built); ``rotate_shift``
    * - R11
      - moderate
@@ -256,9 +264,10 @@ given.
      - serious
      - Every code but the first follows a ROTATE, and no row compared a pass
        after ROTATE with a first pass, so an error there could cancel.
-     - The supply run's second pass minus its first, both with droops, held
-       within 0.15 LSB by a row of the project's own: +0.010 to +0.142 LSB
-       over the nine points, the largest at slow and -40 C.
+     - The convert run's second pass minus its first, held within 0.15 LSB
+       by a row of the project's own. The supply run with droops gave +0.010
+       to +0.142 LSB, the largest at slow and -40 C, which R15 traced to the
+       core still settling after the pointer step, not to the units.
      - ``rotate_shift`` row
    * - V2
      - moderate
@@ -277,8 +286,9 @@ given.
        compared pass follows a ROTATE at constant supply (commit 4ee66a4).
        Tried: a 1 us move inside the ROTATE gave a supply shift of -0.32 LSB
        at fast and 125 C, against +0.007 LSB from separate runs, so the
-       discarded pass stays.
-     - supply bench; design notes
+       discarded pass stays. Tried again for V8 on the one-run layout
+       (design notes).
+     - convert bench; design notes
    * - V4
      - minor
      - The plan qualified a longer step limit by codes within 0.02 LSB, more
@@ -291,3 +301,97 @@ given.
        supply shift is 0.010 LSB from the old one because it compares
        passes at other pointer positions, not because of the waveforms.
      - design notes
+   * - R14
+     - serious
+     - The last landing CI runs took 82 to 105 minutes, and the gimslope
+       runs needed 4.5 M Newton iterations (3.20 M in 18 converter runs,
+       1.26 M in the startup runs), so the model, the agreement and the flow
+       had no room. Each point ran two power-ups and two SETTLEs, and the
+       supply run's droops covered power-up, SETTLE and two passes. Most of
+       the CPU is in the MOS model at about 3.5 iterations a time point, so
+       looser tolerances buy little.
+     - One converter run per point: droops only over the first 2 us (V10)
+       and one pass, the first drooped pass read, the supply bench folded
+       into convert. The supply moves stay in discarded passes, since a
+       move inside ROTATE did not qualify (V8).
+     - run counts and CI time in the README; ``converter_iterations``,
+       ``ci_time``
+   * - R15
+     - serious
+     - The rotate shift was the core still settling after a pointer step:
+       at slow, -40 C and 3.6 V I_P was 0.117 % high over the INTEGRATE
+       after the step, while both units settle to the same current.
+     - Three causes in turn (design notes): the emitter switches' gap at the
+       step (5 pF on e_q2), the vcas generator's 0.2 uA, which left vcas and
+       with it nb and pcas unsettled for several microseconds (now four
+       units), and the int_en edge's switch charge, which every pass has
+       and which the startup bench now reads apart (edge_error_pct).
+       rotate_error_pct -0.0025 to +0.0040 % at the twelve points; core
+       loop phase margin 86.24 to 90.46 deg.
+     - ``rotate_error_pct`` (own row), ``rotate_shift``
+   * - R16
+     - moderate
+     - The base rang near 6 GHz at the end of the supply ramp at slow and
+       -40 C, and the startup run there took 375 k iterations.
+     - The start-up kick lifts vcas too, so the cascodes are on before the
+       follower can drive the base high; with the stronger vcas generator of
+       R15 the lift is four times wider, and the pcas generator four times
+       stronger so that the core still starts within 20 us at slow and
+       125 C. base_ringing_mv at most 0.0005 mV at both start-ups of all
+       twelve points; 11.5 k to 12.0 k iterations at -40 C, 9.2 k to 9.9 k
+       at 125 C (by hand on the committed cells).
+     - startup bench figures and counts
+   * - R17
+     - moderate
+     - One looser setting stalled a convert run at an int_en edge, so the
+       stall margin is thin.
+     - No solver setting was changed. The bench keeps its retry and its
+       "stalled:" line.
+     - convert bench
+   * - V5
+     - serious
+     - The lock named the spike and supply rows on the supply bench, so one
+       run per point would have failed them with the circuit unchanged.
+     - The lock names convert.spike_shift_lsb and convert.supply_shift_lsb,
+       with the limits unchanged, and the convert bench prints both.
+     - lock; convert bench
+   * - V6
+     - serious
+     - The budget left out rejected points, the passes without ARM or
+       ZERO, and the planted fault's rerun through every pass.
+     - The run counts in the README give each converter run's iterations
+       and the fault's rerun from the CI run.
+     - run counts in the README; ``converter_iterations``
+   * - V7
+     - serious
+     - The rotate shift row allows 0.15 LSB while its cause was 0.117 % of
+       settling error against 0.01 % in the plan.
+     - rotate_error_pct has a row of the project's own within 0.01 %, met at
+       the twelve points (R15). No solver setting was changed.
+     - ``rotate_error_pct`` (own row)
+   * - V8
+     - moderate
+     - The supply move inside ROTATE was to be qualified at fast and 125 C
+       only, though the core recovers slowest at slow and -40 C.
+     - Qualified at both points with the exact ROTATE of the layout (design
+       notes). Not qualified at either point, on the earlier cells and again
+       on the cells of R15 (-0.325 and +0.259 LSB against 0.01 LSB), so
+       each move stays inside a discarded pass.
+     - convert bench; design notes
+   * - V9
+     - moderate
+     - At slow and 27 C vcm and the integrator's bias moved about 3 us before
+       SETTLE ended, so a shorter SETTLE would have read them before the
+       move.
+     - Explained: the base-current readout ibr reached its level 18 to 26 us
+       after enable; the start-up now pulls it down. SETTLE stays at 256
+       cycles, since at 192 vcm was 0.083 % off at slow and 125 C.
+     - convert settle figures; ``settle``
+   * - V10
+     - moderate
+     - With droops only around one pass, no run would start the converter
+       under droops, which R7's fix needs.
+     - The convert run's droops cover the supply ramp, the reset release and
+       the enable edge (the first 2 us), and the post checks a droop on
+       every clock edge there.
+     - convert bench (power_up_droops)

@@ -124,15 +124,14 @@ The project needs `signoff`, the sign-off command installed on these machines. `
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/. The convert and supply decks run through scripts/converter_bench.tcl, which writes one run deck from signoff's header and netlist, the kit's logic cells and the bench deck, runs it in one ngspice process, and reads its figures; a run that the solver stops ("timestep too small") is run once more at reltol 3e-4 with a "stalled:" line, which no run of the present cells needed. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) and one breakpoint 1 ns before each edge's middle, through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
+The transistor benches are plain ngspice decks in benches/. The convert deck runs through scripts/converter_bench.tcl, which writes one run deck from signoff's header and netlist, the kit's logic cells and the bench deck, runs it in one ngspice process, and reads its figures; a run that the solver stops ("timestep too small") is run once more at reltol 3e-4 with a "stalled:" line. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) and one breakpoint 1 ns before each edge's middle, through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| convert | whole converter from power-up to the first code at pointer 0 | code_error_lsb, fractional_code, analog_supply_ua, settle_r1_pct, settle_vcm_pct, settle_ibias_pct, run counts |
-| supply | whole converter in one run: 100 mV, 2 ns droops on vdd at every clock edge from time zero through two passes, then quiet passes at the corner's own supply and at 3.0 and 3.6 V | spike_shift_lsb, supply_shift_lsb, rotate_shift_lsb (fractional), the integer shifts, run counts |
+| convert | whole converter in one run per point: power-up under droops, SETTLE, two quiet passes at the corner's supply, one pass with 100 mV, 2 ns droops at every clock edge, then a quiet pass at each other supply end | code_error_lsb, fractional_code, analog_supply_ua, settle_r1_pct, settle_vcm_pct, settle_ibias_pct, spike_shift_lsb, supply_shift_lsb, rotate_shift_lsb (fractional), the integer shifts, each read pass's code, run counts |
 | integrator_loop | integrator loaded by the comparator, sum driven by the steering block with the core running | phase_margin_deg |
 | core_loop | core_bjt, core_loop and steering with the bias loads, loop broken at the driver | phase_margin_deg, replica_phase_margin_deg |
-| startup | the same circuit through a supply ramp, enable low and high, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, rotate_error_pct |
+| startup | the same circuit through a supply ramp, enable low and high, an int_en cycle, a pointer step through real level shifters, and a ramp down | ptat_error_pct, vce_max_v, base_ringing_mv, rotate_error_pct, edge_error_pct, ip_unit0_ua, ip_unit1_ua |
 | core_spike | core and steering with all their level shifters, quiet and with droops | ip_shift_pct, ir_shift_pct, mu_shift_pct |
 | mismatch | core and steering at each of the nine pointer positions | mu_pos0 to mu_pos8, mu_mean |
 | level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
@@ -140,9 +139,11 @@ The transistor benches are plain ngspice decks in benches/. The convert and supp
 
 The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE.
 
-The supply run has droops from time zero through power-up, the first pass and the second, including the ROTATE between them. The droops stop 10 ns after the second code, between two clock edges. A quiet pass at the corner's own supply follows, and then each supply end that the corner's supply is not: the supply moves inside the INTEGRATE of a pass whose code is not read, and the compared pass follows a full ROTATE at the new supply (five passes at slow and fast, seven at typical). The spike shift is the second pass minus the quiet pass at the same supply, both after a ROTATE with the same droops as the pass itself. The supply shift is the quiet pass at 3.6 V minus the one at 3.0 V. The rotate shift is the second pass minus the first, so it sees both a first pass that starts after SETTLE and a pass that starts after a pointer step; its row, rotate_shift, is the project's own. The pointer moves by one unit every pass, so the passes that a shift compares have different units as Q1. The bench refuses a run in which a droop is missing from any clock edge of the first two passes, or a compared pass whose supply moved.
+The convert run has droops over the supply ramp, the reset release and the enable edge (the first 2 us), so the converter starts under droops, and SETTLE is quiet. Passes 1 and 2 are quiet at the corner's supply. The droops start again 10 ns after the strobe of pass 2 and stop 10 ns after the strobe of pass 3, between two clock edges, so pass 3 carries a droop on every edge from its ROTATE to its DEINTEGRATE. The supply then moves to each supply end that the corner's supply is not, as a 5 us ramp inside the INTEGRATE of a pass whose code is not read, and the next pass, after a full ROTATE at the new supply, is read there: five passes at slow (3.0 V) and fast (3.6 V), seven at typical (3.3 V). The rotate shift is pass 2 minus pass 1, so it compares a pass that follows a pointer step with one that follows SETTLE; its row, rotate_shift, is the project's own. The spike shift is pass 3 minus pass 2, both after a ROTATE. The supply shift is the pass read at 3.6 V minus the one at 3.0 V. The pointer moves by one unit every pass, so the passes that a shift compares have different units as Q1. The script refuses a run in which a droop is missing from a clock edge of the power-up or of the drooped pass, or a read pass whose supply moved, and prints each read pass's code.
 
-scripts/dualslope.tcl and scripts/supply_post.tcl compute these figures. tests/dualslope.test and tests/supply.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes in both orders and at each supply layout, and on broken input.
+The startup deck's rotate_error_pct is the mean of I_P over the INTEGRATE window that starts 3.2 us after a pointer step, against unit 1's settled I_P, less the same figure for an int_en cycle with no step (edge_error_pct, against unit 0's). Every INTEGRATE starts with that int_en edge, after ZERO or after ROTATE, so the edge's switch charge is no difference between passes, and what is left is the core settling after the step, which is what makes the rotate shift. base_ringing_mv is the base's largest swing in any 5 ns window from a straight line through the window's ends, after each start-up.
+
+scripts/dualslope.tcl and scripts/convert_post.tcl compute these figures. tests/dualslope.test and tests/convert.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes at each supply layout, and on broken input.
 
 ## Noise
 
