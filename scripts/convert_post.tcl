@@ -175,12 +175,7 @@ proc convert::assign_passes {table supply} {
 
 # Run counts from ngspice's rusage report in the run log
 proc convert::run_counts {path} {
-    if {![file readable $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [dualslope::read_text $path "run log"]
     set counts [dict create]
     foreach {name label} {
         accepted {Accepted timepoints}

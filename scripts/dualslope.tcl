@@ -5,15 +5,21 @@ namespace eval dualslope {
         mean_between read_pass pass_figures shift
 }
 
-# Table with one time column and a header of vector names, as written by
-# wrdata with wr_singlescale and wr_vecnames set.
-proc dualslope::read_table {path} {
+# Whole text of a file that a bench wrote; what names the file in the error
+proc dualslope::read_text {path what} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Table with one time column and a header of vector names, as written by
+# wrdata with wr_singlescale and wr_vecnames set.
+proc dualslope::read_table {path} {
+    set text [read_text $path "waveform file"]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
