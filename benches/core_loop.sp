@@ -102,70 +102,89 @@ if $temp ne 27
   let shunts_on = 0
 end
 reset
-save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr) v(vdd) v(e_q2) v(xloop.sub)
-+ v(xloop.g_rep)
-op
+save v(base_drv) v(base_bjt) i(vinj) v(b_rep) v(b_rep_bjt) i(vinjr)
 
-* The loop gain is read only in the running state: start-up off (sub near vdd), the replica
-* loop up (g_rep about 0.8 to 1.4 V when running, 0.04 V when not) and dVBE across R1. Other
-* solutions exist (the solver has found the start-up half on with the replica off, and the
-* whole core off), so an operating point that is not the running one is tried once more with
-* the other shunt setting, and if that fails too the bench prints no figure. Each ac analysis
-* below solves its operating point again with the same settings.
-let running = v(xloop.sub) gt v(vdd) - 0.3 and v(xloop.g_rep) gt 0.4 and v(e_q2) gt 0.03
-if running eq 0
-  echo operating point not the running state with shunts_on = $&shunts_on; trying the other setting
-  if shunts_on eq 1
-    alterparam shunts=0
-  else
-    alterparam shunts=1
+* Each ac analysis solves its own operating point, and the core has others than the running
+* one: the solver has found the start-up half on with the replica off (loop gain at 10 Hz
+* about 20 dB, replica loop about 38 dB) and the whole core off. The figures are read only
+* when both loop gains at 10 Hz are above 50 dB (77 to 89 dB and 87 to 106 dB running);
+* otherwise all four analyses run once more with the other shunt setting, and if that fails
+* too the bench prints no figure.
+let attempt = 0
+let running = 0
+while attempt lt 2
+  if attempt eq 1
+    echo loop gain at 10 Hz below 50 dB with shunts_on = $&shunts_on; trying the other setting
+    if shunts_on eq 1
+      alterparam shunts=0
+      let shunts_on = 0
+    else
+      alterparam shunts=1
+      let shunts_on = 1
+    end
+    reset
   end
-  reset
-  op
-  let running = v(xloop.sub) gt v(vdd) - 0.3 and v(xloop.g_rep) gt 0.4 and v(e_q2) gt 0.03
-  if running eq 0
-    echo operating point not the running state with either shunt setting; no figure
-    quit
+
+  * core loop, broken at the driver output
+  alter vinj acmag=1
+  alter iinj acmag=0
+  alter vinjr acmag=0
+  alter iinjr acmag=0
+  ac dec 40 10 1g
+  set pvc = $curplot
+  alter vinj acmag=0
+  alter iinj acmag=1
+  ac dec 40 10 1g
+  set pic = $curplot
+  let tv = -{$pvc}.v(base_drv)/{$pvc}.v(base_bjt)
+  let iv = -{$pic}.i(vinj)
+  let ti = -(iv - 1)/iv
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+
+  * replica loop, broken at its follower output
+  alter iinj acmag=0
+  alter vinjr acmag=1
+  ac dec 40 10 1g
+  set pvr = $curplot
+  alter vinjr acmag=0
+  alter iinjr acmag=1
+  ac dec 40 10 1g
+  let tvr = -{$pvr}.v(b_rep)/{$pvr}.v(b_rep_bjt)
+  let ivr = -i(vinjr)
+  let tir = -(ivr - 1)/ivr
+  let tlr = (tvr*tir - 1)/(tvr + tir + 2)
+  let tdbr = db(tlr)
+  let tphr = 180/pi*cph(tlr)
+  let tdb_core = {$pic}.tdb
+  meas ac dc_gain_db find tdb_core at=10
+  meas ac replica_gain_db find tdbr at=10
+  if dc_gain_db gt 50 and replica_gain_db gt 50
+    let running = 1
+    let attempt = 2
+  else
+    let attempt = attempt + 1
   end
 end
+if running eq 0
+  echo loop gain at 10 Hz below 50 dB with either shunt setting; no figure
+  quit
+end
 
-* core loop, broken at the driver output
-ac dec 40 10 1g
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 10 1g
-let tv = -ac1.v(base_drv)/ac1.v(base_bjt)
-let iv = -ac2.i(vinj)
-let ti = -(iv - 1)/iv
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf when tdb=0 fall=1
-meas ac ph_ugf find tph at=ugf
-meas ac dc_gain_db find tdb at=10
+let tph_core = {$pic}.tph
+meas ac ugf when tdb_core=0 fall=1
+meas ac ph_ugf find tph_core at=ugf
 let phase_margin_deg = 180 + ph_ugf
 print dc_gain_db
 print ugf
 print phase_margin_deg
-
-* replica loop, broken at its follower output
-alter iinj acmag=0
-alter vinjr acmag=1
-ac dec 40 10 1g
-alter vinjr acmag=0
-alter iinjr acmag=1
-ac dec 40 10 1g
-let tvr = -ac3.v(b_rep)/ac3.v(b_rep_bjt)
-let ivr = -ac4.i(vinjr)
-let tir = -(ivr - 1)/ivr
-let tlr = (tvr*tir - 1)/(tvr + tir + 2)
-let tdbr = db(tlr)
-let tphr = 180/pi*cph(tlr)
 meas ac ugf_replica when tdbr=0 fall=1
 meas ac ph_replica find tphr at=ugf_replica
 let replica_phase_margin_deg = 180 + ph_replica
+print replica_gain_db
 print replica_phase_margin_deg
-setplot ac2
+setplot $pic
 wrdata loopgain.txt tdb tph
 .endc
 .end

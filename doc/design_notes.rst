@@ -1300,8 +1300,8 @@ Start-up ringing (R16)
    enable still read 23.3 and 24.0 mV: the base rose to 0.96 V before the
    cascodes came on. With the vcas generator at four units it read 26 mV
    at slow, -40 C and 3.6 V too (20.7 k iterations), so xmkvc is four
-   times wider (1.4 um), and the startup deck's base_ringing_mv is now at
-   most 0.0005 mV at all twelve points, both start-ups.
+   times wider (1.4 by 40 um), and the startup deck's base_ringing_mv is
+   now at most 0.0005 mV at all twelve points, both start-ups.
 
 pcas after enable at slow and 125 C
    Symptom: with the vcas lift four times wider, ptat_startup read 5.72 %
@@ -1315,6 +1315,34 @@ pcas after enable at slow and 125 C
    -0.320 % with the detector's cascode of the next note.
    Tried: the kick's pcas pull-down (xmkpc) four times wider instead left
    2.97 % after the ramp at slow, 125 C and 3.0 V.
+
+Start-up delay at slow and 125 C (open)
+   Symptom: in the clean-clone CI run of commit 1736d1e vcm was -0.259 %
+   from its final value at the end of SETTLE at slow and 125 C, and
+   -0.026 % at slow and 27 C. Cause: the core came up 13 us after enable.
+   The vcas lift (xmkvc, 1.4 by 40 um) triples the capacitance on sub that
+   the trickle discharges before the kick starts. Tried: the same W/L
+   drawn 0.35 by 10 um. By hand it gave settle_vcm_pct -0.0021 % at slow
+   and 125 C, ptat_startup at most 0.003 % over the twelve startup points
+   (-0.320 % with the long lift), vce_max 1.321 V and base_ringing_mv at
+   most 0.32 mV; but the core loop bench then found only the half-on
+   operating point at slow and 27 C, with either shunt setting (loop gain
+   at 10 Hz 20 and 27 dB), so core_phase_margin had no value there. The
+   long lift stays, and the delay with it; ``settle`` in signoff/pending
+   holds the figures. Runs: that CI run, ``signoff sim
+   signoff/gimslope.toml startup`` at the three corners, the convert bench
+   at slow and 125 C and the core loop bench at the three corners, by hand
+   with the short lift.
+
+Stall at typical and -40 C
+   Symptom: in the same CI run the convert run at typical and -40 C
+   stopped with "timestep too small" at 65.65 us, the end of pass 2's
+   INTEGRATE, naming unit 8's npn13G2, and its retry at reltol 3e-4 gave
+   the figures. Cause: not traced. With the shorter vcas lift the same
+   point ran through without a stall by hand (252.7 k iterations), but
+   that lift was not kept (see above). The planted fault's rerun (typical,
+   27 C) stalled too, at 42.06 us. ``solver_stalls`` in signoff/pending.
+   Runs: that CI run, and the convert bench at typical and -40 C by hand.
 
 Startup cost
    Over its twelve points the startup deck now takes 0.128 M iterations:
@@ -1358,14 +1386,20 @@ Core loop operating point with the stronger pcas generator
    and the start-up runs; the first state is then no operating point, and
    the startup bench is unchanged by it (ptat_startup -0.320 % at worst,
    no ringing). In the bench: the hints follow temperature and cover the
-   start-up's nodes and ibr, and the loop gain is read only when the
-   operating point is the running one (sub near vdd, g_rep up, dVBE
-   across R1), after a second try with the other shunt setting; otherwise
-   the bench prints no figure. Tried: hints on the start-up's nodes alone
-   passed slow and 27 C but not typical and 125 C, shunts on at 125 C
-   alone passed typical and 125 C. Runs: the core loop bench by hand at
-   the failing points with the node voltages printed, then ``signoff sim
-   signoff/gimslope.toml core_loop`` at the three corners.
+   start-up's nodes and ibr, and the figures are read only when the loop
+   gains at 10 Hz of the core and of the replica are both above 50 dB
+   (77 to 89 dB and 87 to 106 dB running; 20 dB and 38 dB in the
+   half-on state), after a second try of all four ac analyses with the
+   other shunt setting; otherwise the bench prints no figure. A first
+   gate on the ``op`` command's node voltages was not enough: each ac
+   analysis solves its own operating point, and at slow and 27 C one of
+   them fell into the half-on state after the ``op`` had found the
+   running one, which gave a phase margin of 89.8 deg at 20 dB of loop
+   gain. Tried: hints on the start-up's nodes alone passed slow and 27 C
+   but not typical and 125 C, shunts on at 125 C alone passed typical and
+   125 C. Runs: the core loop bench by hand at the failing points with
+   the node voltages and the partial loop gains printed, then ``signoff
+   sim signoff/gimslope.toml core_loop`` at the three corners.
 
 Core loop operating point with a separate pcas diode
    Symptom: in the CI run of commit c56eca8 the core loop bench at typical

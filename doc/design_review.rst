@@ -338,8 +338,10 @@ given.
        R15 the lift is four times wider, and the pcas generator four times
        stronger so that the core still starts within 20 us at slow and
        125 C. base_ringing_mv at most 0.0005 mV at both start-ups of all
-       twelve points; 11.5 k to 12.0 k iterations at -40 C, 9.2 k to 9.9 k
-       at 125 C (by hand on the committed cells).
+       twelve points (23 and 24 mV at the restart, -40 C and 3.6 V, on the
+       cells before); 11.5 k to 12.0 k iterations at -40 C, 9.2 k to 9.9 k
+       at 125 C (by hand on the committed cells). The wide lift slows the
+       start at slow and 125 C (design notes; ``settle``).
      - startup bench figures and counts
    * - R17
      - moderate
