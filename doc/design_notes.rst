@@ -1195,6 +1195,19 @@ otherwise, the runs below are ``signoff sim signoff/gimslope.toml BENCH``
 by hand at the named point, with core_bjt extracted and the other blocks
 as schematics, one ngspice thread per run.
 
+Cost of the one-run layout
+   In the clean-clone CI run of commit e897cc4 (1872 s, 31 minutes; the run of
+   commit 1736d1e, with the same cells and converter benches, took
+   1985 s and gave the same counts) the nine convert runs took 2.27 M
+   Newton iterations (211.9 k to 245.4 k at slow and fast with five
+   passes, 267.1 k to 355.4 k at typical with seven), the planted fault's
+   rerun 259.5 k (it never raises error, so it runs all seven passes at
+   typical) and the twelve startup runs 0.128 M: 2.65 M in all against the
+   2.5 M aimed at, and the converter runs against 1.9 M. Two runs stalled
+   and took their figures from the retry (see the stall note below). The
+   whole CI run stays well inside 60 minutes because the converter runs
+   are now nine of about the same length, started together.
+
 Qualification of the first drooped pass and of the supply move
    The plan reads the first drooped pass, and moves the supply inside a
    ROTATE, only where runs at slow and -40 C and at fast and 125 C show the

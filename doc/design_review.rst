@@ -43,7 +43,7 @@ given.
        of the core does not cancel in mu, because VBE/R2 follows it weakly.
      - Spike charge budget 0.15 fC per edge, and the mean change of the
        PTAT and VBE copies under spikes budgeted on its own at 0.5 %.
-     - ``spike_shift`` (supply bench)
+     - ``spike_shift`` (convert bench)
    * - 3
      - serious
      - ARM stopped on the first low comparator sample, a decision at almost
@@ -52,7 +52,7 @@ given.
      - ARM integrates I_P for exactly 16 cycles without reading the
        comparator.
      - the sequencer's fixed ARM count; ``spike_shift`` and
-       ``supply_shift`` (supply bench)
+       ``supply_shift`` (convert bench)
    * - 4
      - serious
      - Codes of two runs each start from their own ZERO residue, so two runs
@@ -91,7 +91,7 @@ given.
      - The comparator must hold its output under a 100 mV droop while its
        input is more than one LSB from the threshold.
      - comparator droop runs at every corner (design notes); ``spike_shift``
-       (supply bench)
+       (convert bench)
    * - 9
      - moderate
      - Core loop margin and start-up simulated without the steering mirrors,
@@ -126,7 +126,7 @@ given.
      - Spike and supply shifts repeat in all 32 passes of a long code. A quiet
        trim plus 0.74 LSB of shift per pass moves the 4096-cycle code by about
        2.6 C, yet every row can pass.
-     - The model must apply the supply bench's fractional spike and supply
+     - The model must apply the convert bench's fractional spike and supply
        shifts to every pass, after a quiet trim at nominal supply, before the
        temperature error is taken.
      - ``model_error`` (pending, model not built)
@@ -152,7 +152,7 @@ given.
        select lines carried the droops into the emitter switches of the core.
      - Each unit has its own select level shifter on its own filtered copy of
        vdd. Block runs: +2.04 % before, +0.046 % after (typical, 27 C).
-     - ``spike_shift`` (supply bench); benches/core_spike.sp; design notes
+     - ``spike_shift`` (convert bench); benches/core_spike.sp; design notes
    * - R2
      - serious
      - One quiet converter run cost 61 k time points and 209 k iterations, and
@@ -313,9 +313,12 @@ given.
      - One converter run per point: droops only over the first 2 us (V10)
        and one pass, the first drooped pass read, the supply bench folded
        into convert. The supply moves stay in discarded passes, since a
-       move inside ROTATE did not qualify (V8).
-     - run counts and CI time in the README; ``converter_iterations``,
-       ``ci_time``
+       move inside ROTATE did not qualify (V8). In part: the clean-clone CI
+       run of commit e897cc4 took 1872 s (31 minutes), within the 60 minutes, but
+       its gimslope runs needed 2.65 M iterations (converter 2.27 M, the
+       fault's rerun 0.26 M, startup 0.13 M) against 2.5 M, and two runs
+       stalled (design notes).
+     - run counts and CI time in the README; ``converter_iterations``
    * - R15
      - serious
      - The rotate shift was the core still settling after a pointer step:
@@ -348,8 +351,11 @@ given.
      - One looser setting stalled a convert run at an int_en edge, so the
        stall margin is thin.
      - No solver setting was changed. The bench keeps its retry and its
-       "stalled:" line.
-     - convert bench
+       "stalled:" line. In the clean-clone CI runs of commits 1736d1e and
+       e897cc4 the convert run at typical and -40 C and the fault's rerun
+       stalled once each and gave their figures at the retry; the cause is
+       not traced.
+     - convert bench; ``solver_stalls``
    * - V5
      - serious
      - The lock named the spike and supply rows on the supply bench, so one

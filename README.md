@@ -48,7 +48,7 @@ core_bjt is drawn, and every bench simulates its extracted netlist. layout/core_
 | DRC (kit KLayout deck) | clean | same |
 | LVS (Magic and netgen) | 36 devices and 23 ports match | same |
 | wiring capacitance | 433 fF in all; base 15 fF, each collector 4.8 to 7.6 fF, each emitter 5.2 to 8.0 fF | same, extracted |
-| core_phase_margin | 85.0 to 88.3 deg over the three corners and -40 to 125 C | CI run of commit 8e0c330, extracted core |
+| core_phase_margin | 86.2 to 90.5 deg over the three corners and -40 to 125 C | CI run of commit e897cc4, extracted core |
 | layout fault (R2's last link left out) | caught by LVS | same |
 
 The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GDS and the extraction stay in build/.
@@ -71,31 +71,32 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit ca89060: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named, and say whether the core was schematic or extracted. level_up's pull-downs are 6 um wide from that commit on (design notes, stall attempt 8), and by-hand runs of the same benches on the same cells before that CI run (`signoff sim signoff/gimslope.toml BENCH --corner C`, extracted core) gave the same figures and run counts.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit e897cc4: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| code_typical | within 2 LSB | 0.586 LSB (code 80) | typical, 27 C | CI run |
-| code | within 2 LSB | -0.315, 0.586, 0.335 LSB at -40, 27, 125 C | typical | CI run |
-| code | within 2 LSB | -0.017, -0.959, 0.219 LSB at -40, 27, 125 C | slow | CI run |
-| code | within 2 LSB | -0.496, 0.331, -0.442 LSB at -40, 27, 125 C | fast | CI run |
-| analog_current | at most 100 uA | 42.8 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | fractional -0.0314, +0.0041, +0.0035 LSB at -40, 27, 125 C; integer -1, -1, -1 | typical | CI run |
-| spike_shift | within 1 LSB | fractional +0.0059, -0.0009, +0.0017 LSB; integer 0, 0, 0 | slow | CI run |
-| spike_shift | within 1 LSB | fractional -0.0009, +0.0128, +0.0005 LSB; integer +1, 0, +1 | fast | CI run |
-| supply_shift | within 1 LSB | fractional +0.0356, +0.0286, +0.0111 LSB at -40, 27, 125 C; integer 0, -1, +1 | typical | CI run |
-| supply_shift | within 1 LSB | fractional +0.0225, +0.0231, +0.0172 LSB; integer 0, 0, 0 | slow | CI run |
-| supply_shift | within 1 LSB | fractional +0.0046, +0.0143, +0.0005 LSB; integer 0, 0, 0 | fast | CI run |
-| rotate_shift (the project's own) | within 0.15 LSB | fractional +0.0583, +0.0283, +0.0293 LSB (typical), +0.1420, +0.0323, +0.0274 LSB (slow), +0.0362, +0.0439, +0.0104 LSB (fast) at -40, 27, 125 C | all three | CI run |
-| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 81.0, 80.6 and 80.6 deg at -40, 27 and 125 C (slow) | all three, -40 to 125 C | CI run |
-| core_phase_margin | at least 60 deg | 85.9 to 87.7 deg (typical), 85.0 to 87.1 deg (fast), 86.6 to 88.3 deg (slow); replica loop 75.3 to 83.4 deg; loop gain at 10 Hz 75 to 88 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
-| ptat_startup | within 1 % | -0.0036 to +0.0044 % (largest at slow, -40 C, 3.0 V) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| vce_max | at most 1.5 V | 1.216 V (fast, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| code_typical | within 2 LSB | 0.590 LSB (code 80) | typical, 27 C | CI run |
+| code | within 2 LSB | -0.361, 0.590, 0.337 LSB at -40, 27, 125 C | typical | CI run |
+| code | within 2 LSB | -0.098, -0.955, 0.222 LSB at -40, 27, 125 C | slow | CI run |
+| code | within 2 LSB | -0.520, 0.315, -0.439 LSB at -40, 27, 125 C | fast | CI run |
+| analog_current | at most 100 uA | 44.0 uA | typical, 27 C | CI run |
+| spike_shift | within 1 LSB | fractional -0.0016, +0.0035, -0.0022 LSB at -40, 27, 125 C; integer +1, +1, +1 | typical | CI run |
+| spike_shift | within 1 LSB | fractional -0.0019, -0.0018, +0.0038 LSB; integer 0, 0, 0 | slow | CI run |
+| spike_shift | within 1 LSB | fractional -0.0053, -0.0046, +0.0059 LSB; integer -1, 0, -1 | fast | CI run |
+| supply_shift | within 1 LSB | fractional +0.0089, +0.0176, +0.0087 LSB at -40, 27, 125 C; integer 0, 0, +1 | typical | CI run |
+| supply_shift | within 1 LSB | fractional +0.0003, +0.0076, +0.0167 LSB; integer 0, 0, 0 | slow | CI run |
+| supply_shift | within 1 LSB | fractional +0.0181, +0.0145, +0.0064 LSB; integer +1, 0, +1 | fast | CI run |
+| rotate_shift (the project's own) | within 0.15 LSB | fractional -0.0062, -0.0013, +0.0046 LSB (typical), -0.0033, +0.0006, +0.0020 LSB (slow), +0.0032, +0.0001, +0.0042 LSB (fast) at -40, 27, 125 C | all three | CI run |
+| rotate_error_pct (the project's own) | within 0.01 % | -0.0025 to +0.0040 % (edge_error_pct, printed beside it: -0.019 to +0.0015 %) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 80.6 to 81.0 deg (slow) | all three, -40 to 125 C | CI run |
+| core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
+| ptat_startup | within 1 % | -0.320 to +0.0063 % (largest at slow, 125 C, 3.0 V, 20 us after enable) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | model rows, logic rows | | not built yet | | |
 
-The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than four. The integer code of a pass moved by one count in 7 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, the second pass (unit 1 as Q1) minus the first (unit 0), is +0.142 LSB at slow and -40 C, within the project's 0.15 LSB by 0.008 LSB; most of it is a current ratio that differs by unit in the extracted core (0.47673 with unit 0 as Q1 against 0.47749 to 0.47754 in the passes read after it), not a residue. The fractional code of the convert run differs from 128 I_P/I_R by -0.045 to +0.017 LSB over the nine points: -0.045 LSB at slow and -40 C, -0.025 LSB at slow and 27 C, and within 0.023 LSB elsewhere (CI run). After a pointer step through the real level shifters, the mean of I_P over the next INTEGRATE window is within 0.117 % of its settled value (rotate_error_pct, slow, -40 C, 3.6 V; CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moves I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails.
+The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than eight. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0062 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
-The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (CI run) the voltage across R1 is within 0.006 %, but vcm is 0.046 % off at fast and 125 C and 0.017 % at slow and 27 C, and the integrator's bias 0.008 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet. SETTLE therefore stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give what was seen of the two slow tails.
+The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (CI run) the voltage across R1 is within 0.0071 % and the integrator's bias within 0.0024 %, and vcm within 0.0092 % at seven points, but vcm is -0.259 % off at slow and 125 C and -0.026 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet: there the core comes up about 13 us after enable, because the start-up's vcas lift loads the node that its trickle discharges. SETTLE stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give the attempts.
 
 Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
@@ -162,12 +163,8 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which every converter deck and the startup deck print after their analysis. The counts here are those of the CI run (clean clone of commit ca89060, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores); by-hand runs of the same benches gave the same counts.
+Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here are those of the CI run (clean clone of commit e897cc4, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 1 nA, as before.
 
-One quiet convert run at the typical corner and 27 C (power-up, SETTLE and one pass, about 52 us) takes 18.7 k time points (17.5 k accepted, 1.2 k rejected) and 66.3 k Newton iterations, within the 30 k and 105 k aimed at; the nine convert runs take 64.8 k to 77.3 k iterations, 0.63 M in all (411 to 577 s CPU each). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 1 nA. A supply run takes 255.6 k to 285.7 k iterations for five passes (slow and fast) and 296.2 k to 340.4 k for seven (typical), 2.57 M in all (1776 to 2447 s CPU each). The converter runs therefore need 3.20 M iterations, against 3.77 M for the 9 convert runs and 30 supply cases of the clean-clone CI run of commit 57615e2 and the 2.0 M aimed at. In the supply run at slow and -40 C a clock period costs 51 accepted time points while the droops run and 33 without them, and the droops run through power-up, SETTLE and the first two passes, 63 % of the run's points (design notes, stall attempt 8). No run stalled.
+Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. The nine convert runs took 211.9 k to 245.4 k Newton iterations at slow and fast and 267.1 k to 355.4 k at typical, 2.27 M in all, against 3.20 M for the 18 convert and supply runs of the CI run of commit ca89060 and the 1.9 M aimed at. The run at typical and -40 C stalled at 65.65 us and its retry at reltol 3e-4 gave its figures, so its count holds both runs. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes, stalled once too, and took 259.5 k. The twelve startup runs took 0.128 M: 11.5 k to 12.0 k at -40 C and 9.2 k to 9.9 k at 125 C, against 1.26 M before the start-up ringing was damped. The gimslope runs thus need 2.65 M against the 2.5 M aimed at, and `converter_iterations` and `solver_stalls` stay in signoff/pending. A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
 
-The startup deck keeps its events, the references at least 200 us after each and the window of rotate_error_pct, and runs trtol 1 only over the two start-ups, the enable edges and the windows that its figures read. Over its twelve points it took 1.26 M Newton iterations: 9.6 k to 10.4 k at 125 C, 54.9 k to 224.2 k at -40 C, and 375.2 k (1579 s CPU) at slow, -40 C and 3.6 V, where the base rings by about 10 mV with a period near 100 ps at each start-up.
-
-The trials of the second round (design notes, second round on the converter benches) found that a 20 ns step limit costs more iterations than 5 ns, that reltol 1e-3 and chgtol 1e-13 save 6 % and 13 % of a convert run's iterations but stalled supply runs, and that a supply move inside ROTATE leaves the next pass 0.3 LSB off at fast and 125 C. The stalls that made one supply run per point too risky then were traced to level_up's latch flipping slowly at the slow corner and -40 C (tests/cases/pointer_step_stall.sp repeats one in three minutes); with 6 um pull-downs none of the 30 runs above stalled. On the 6 um cells, looser tolerances no longer stall: reltol 1e-3 with chgtol 1e-13 cut a supply run at slow and -40 C from 264.1 k to 159.9 k iterations (about 2.1 M for all converter runs), but it and each of four milder settings moved the spike or supply shift by 0.009 to 0.036 LSB, more than the 0.005 LSB that a new setting may move them, so the committed decks keep reltol 5e-4 (design notes, solver tolerances on the 6 um cells; scratch decks by hand, not in CI).
-
-The clean-clone `.ci/run` of commit ca89060, with the present benches, took 5598 s (93 minutes) and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 10 of its 18 rows met (the 9 of 17 binding rows of before and rotate_shift), the planted fault caught, and no run stalled. Its converter runs took 6.2 CPU hours and its startup runs 1.5, and the gimslope rows 80 minutes of the whole. Eight cores would do that work in about an hour, but signoff starts the runs in the order of the rows: the nine convert runs, then the supply runs, of which the ninth started about half an hour after the others, when one of them ended, and the startup runs after the loop benches, so the last startup run (slow, -40 C, 3.6 V) ran alone for its last 10 to 20 minutes. Earlier clean-clone runs with one supply run per case took 4803 s for commit b8cc7a0, 5131 s in the landing run of commit 6bdfb39, 5800 s for commit 8e0c330, 5819 s in the landing run of commit 3635289 and 5724 s for commit 57615e2. Against the 45 minutes aimed at, `ci_time` stays in signoff/pending.
+The clean-clone `.ci/run` of commit e897cc4 took 1872 s (31 minutes) and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 11 of its 19 rows met (the 9 of 17 binding rows, rotate_shift and rotate_error_pct), and the planted fault caught. The run of commit 1736d1e, with the same cells and converter benches, took 1985 s and gave the same figures and counts. Earlier clean-clone runs with a convert and a supply run per point took 5598 s for commit ca89060, and with one supply run per case 4803 to 5819 s.
