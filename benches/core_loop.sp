@@ -65,18 +65,18 @@ iinjr 0 b_rep dc 0 ac 0
 * replica off, or with the whole core off.
 .param tn=27
 .param vb={0.666 - 0.00133*(tn - 27)}
+.param vg={1.705 - 0.0019*(tn - 27)}
 .nodeset v(base_bjt)={vb} v(base_drv)={vb} v(b_rep)={vb} v(b_rep_bjt)={vb}
 .nodeset v(e_q2)={0.0551*(tn + 273.15)/300.15}
 .nodeset v(ptat_gate)={vdd - 1.11 - 0.00047*(tn - 27)} v(vbe_gate)={vdd - 1.112 + 0.0008*(tn - 27)}
 .nodeset v(pcas)={vdd - 1.6 + 0.0007*(tn - 27)} v(xloop.nb)={0.88 - 0.00085*(tn - 27)}
-.nodeset v(xloop.vcas)={1.705 - 0.0019*(tn - 27)} v(xloop.x)={1.478 - 0.0024*(tn - 27)}
+.nodeset v(xloop.vcas)={vg} v(xloop.x)={1.478 - 0.0024*(tn - 27)}
 .nodeset v(c_rep)={0.876 - 0.0011*(tn - 27)} v(xloop.g_rep)={1.215 - 0.0029*(tn - 27)}
 .nodeset v(xloop.ibr)={vdd - 0.596 + 0.0011*(tn - 27)}
 .nodeset v(xloop.sub)={vdd} v(xloop.sdet)={vdd - 0.3} v(xloop.trg)=0.9 v(xloop.ibr_pull)=0.3
 .param vc1={0.945 - 0.00085*(tn - 27)}
 .nodeset v(c0)={0.879 - 0.0011*(tn - 27)} v(c1)={vc1} v(c2)={vc1} v(c3)={vc1} v(c4)={vc1}
 .nodeset v(c5)={vc1} v(c6)={vc1} v(c7)={vc1} v(c8)={vc1}
-.param vg={1.705 - 0.0019*(tn - 27)}
 .nodeset v(xloop.xunit0.g1)={vg} v(xloop.xunit0.g2)=0
 .nodeset v(xloop.xunit1.g1)=0 v(xloop.xunit1.g2)={vg}
 .nodeset v(xloop.xunit2.g1)=0 v(xloop.xunit2.g2)={vg}

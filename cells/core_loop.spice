@@ -113,6 +113,7 @@ xmsdet sdet ptat_gate vdd vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=
 * The detector is cascoded like the mirrors, so it reads their current and not ptat_gate alone:
 * with ptat_gate low but pcas at vdd no mirror conducts, and an uncascoded detector still held
 * sub high. That all-off state was an operating point of its own (core loop bench, 125 C).
+* The detector's width, 2 um long as the mirrors' cascodes are.
 xmsdetc sub pcas sdet vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmsoff sub enf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmkick x sub vdd vdd sg13_hv_pmos w=0.35u l=5u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
@@ -124,7 +125,9 @@ xmkpc vss sub pcas vdd sg13_hv_pmos w=0.35u l=20u ng=1 as=0.119p ad=0.119p ps=1.
 * saturated array rang at about 6 GHz for 0.1 us.
 * 40 um long to bound the lift: at 20 um vcas reached 2.6 V and a VCE 1.51 V (slow, -40 C, 3.6 V).
 * Four times the first width, with the vcas generator: at 0.35 um the stronger generator held
-* vcas down at enable and the base rang again at -40 C.
+* vcas down at enable and the base rang again at -40 C. Its gate loads sub, so the core starts
+* about 13 us after enable at slow and 125 C (open, see the design notes); drawn 0.35 by 10 um
+* it started sooner, but the core loop bench then found only a half-on operating point.
 xmkvc vcas sub vdd vdd sg13_hv_pmos w=1.4u l=40u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * disable

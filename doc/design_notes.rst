@@ -1351,7 +1351,8 @@ Stall at typical and -40 C
    Symptom: in the same CI run the convert run at typical and -40 C
    stopped with "timestep too small" at 65.65 us, the end of pass 2's
    INTEGRATE, naming unit 8's npn13G2, and its retry at reltol 3e-4 gave
-   the figures. Cause: not traced. With the shorter vcas lift the same
+   the figures. Cause: not traced, and no fix was tried in this work; the
+   CI run of commit e897cc4 stalled at the same two places. With the shorter vcas lift the same
    point ran through without a stall by hand (252.7 k iterations), but
    that lift was not kept (see above). The planted fault's rerun (typical,
    27 C) stalled too, at 42.06 us. ``solver_stalls`` in signoff/pending.

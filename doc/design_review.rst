@@ -330,7 +330,8 @@ given.
        units), and the int_en edge's switch charge, which every pass has
        and which the startup bench now reads apart (edge_error_pct).
        rotate_error_pct -0.0025 to +0.0040 % at the twelve points; core
-       loop phase margin 86.24 to 90.46 deg.
+       loop phase margin 86.24 to 90.46 deg (clean-clone CI run of commit
+       e897cc4, core_bjt extracted, the other blocks schematic).
      - ``rotate_error_pct`` (own row), ``rotate_shift``
    * - R16
      - moderate
@@ -343,7 +344,7 @@ given.
        125 C. base_ringing_mv at most 0.0005 mV at both start-ups of all
        twelve points (23 and 24 mV at the restart, -40 C and 3.6 V, on the
        cells before); 11.5 k to 12.0 k iterations at -40 C, 9.2 k to 9.9 k
-       at 125 C (by hand on the committed cells). The wide lift slows the
+       at 125 C (clean-clone CI run of commit e897cc4, core_bjt extracted). The wide lift slows the
        start at slow and 125 C (design notes; ``settle``).
      - startup bench figures and counts
    * - R17
@@ -375,7 +376,8 @@ given.
      - The rotate shift row allows 0.15 LSB while its cause was 0.117 % of
        settling error against 0.01 % in the plan.
      - rotate_error_pct has a row of the project's own within 0.01 %, met at
-       the twelve points (R15). No solver setting was changed.
+       the twelve points (R15; CI run of commit e897cc4, extracted core). No
+       solver setting was changed.
      - ``rotate_error_pct`` (own row)
    * - V8
      - moderate
@@ -383,8 +385,8 @@ given.
        only, though the core recovers slowest at slow and -40 C.
      - Qualified at both points with the exact ROTATE of the layout (design
        notes). Not qualified at either point, on the earlier cells and again
-       on the cells of R15 (-0.325 and +0.259 LSB against 0.01 LSB), so
-       each move stays inside a discarded pass.
+       on the cells of R15 (-0.325 and +0.259 LSB against 0.01 LSB; by hand,
+       extracted core), so each move stays inside a discarded pass.
      - convert bench; design notes
    * - V9
      - moderate
@@ -393,7 +395,10 @@ given.
        move.
      - Explained: the base-current readout ibr reached its level 18 to 26 us
        after enable; the start-up now pulls it down. SETTLE stays at 256
-       cycles, since at 192 vcm was 0.083 % off at slow and 125 C.
+       cycles, since at 192 vcm was 0.083 % off at slow and 125 C (scratch
+       deck by hand, extracted core), and the wide vcas lift of R16 leaves
+       vcm 0.259 % off at slow and 125 C even at 256 (CI run of commit
+       e897cc4).
      - convert settle figures; ``settle``
    * - V10
      - moderate
