@@ -20,18 +20,28 @@ vmove vdd_moved vdd_ramp pwl(0 0 1 0)
 .param droop_depth=0.1 droop_edge={0.5n/2.1972}
 vdroop_on droop_on 0 pwl(0 0 20n 0 21n 1 2.02u 1 2.03u 0)
 bdroop vdd vdd_moved v = -{droop_depth}*v(droop_on)*0.5*(
-+ tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) + 0.75n)/{droop_edge})
-+ - tanh((time - 50.5n - 50n*floor((time - 25.5n)/50n) - 0.75n)/{droop_edge}))
++ tanh((time - 50.625n - 50n*floor((time - 25.625n)/50n) + 0.75n)/{droop_edge})
++ - tanh((time - 50.625n - 50n*floor((time - 25.625n)/50n) - 0.75n)/{droop_edge}))
+
+* The droops are smooth and place no breakpoints, and nothing else stops the
+* solver near a clock edge, so a 5 ns step could pass over a whole droop. This
+* source of zero amplitude places breakpoints from 1 ns before each edge's
+* middle, where a droop starts, over the power-up's 40 droops here and over
+* the drooped passes (control block).
+vedge edge_guard 0 pulse(0 0 49.625n 0.5n 0.5n 49n 50n 40)
 
 * the corner's own supply, for the control block
 .csparam supply_corner={vdd}
 
-* Gear stalled in the npn13G2 models at the enable edge with trtol 7, and
-* trap did not. The 1 TOhm shunts stand for junction leakage and hold nodes
-* of switched-off branches. abstol 1 nA, about 1e-3 of the core's branch
-* currents: with the default 1 pA, and with 0.1 nA, some of these runs
-* stalled at steps of 6e-21 s in the npn13G2 convergence test (design notes).
-.options method=trap rshunt=1e12 reltol=5e-4 abstol=1e-9
+* Gear at reltol 1e-4 comes from signoff's header. Trap at reltol 5e-4
+* rang from point to point on the level shifters' outputs and the switch
+* gates behind them at int_en and ref_en edges, and stalled there in three of
+* nine runs; Gear at 5e-4 stalled in two (design notes). The 1 TOhm shunts
+* stand for junction leakage and hold nodes of switched-off branches. abstol
+* 1 nA, about 1e-3 of the core's branch currents: with the default 1 pA, and
+* with 0.1 nA, some of these runs stalled at steps of 6e-21 s in the npn13G2
+* convergence test (design notes).
+.options rshunt=1e12 abstol=1e-9
 
 * The level shifters flip while vdd ramps through 0.3 to 1 us, and 5 ns
 * steps across the ramp stalled there. This source of zero amplitude only
@@ -112,8 +122,12 @@ while pass lt last_pass
     end
     if pass eq 2
       alter @vdroop_on[pwl] = [ 0 1 1 1 ]
+      * edge middles at 50.625 ns and every 50 ns after it
+      let guard_start = 50.625n + 50n*ceil((resume_at - 50.625n)/50n) - 1n
+      alter @vedge[pulse] = [ 0 0 $&guard_start 0.5n 0.5n 49n 50n 1e6 ]
     else
       alter @vdroop_on[pwl] = [ 0 0 1 0 ]
+      alter @vedge[pulse] = [ 0 0 1 0.5n 0.5n 49n 50n 0 ]
     end
   end
 

@@ -5,19 +5,17 @@
 * half-biased circuit. The logic supply rises with it.
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 
-* 10 MHz clock with 1 ns edges (10 to 90 %) through its wiring resistance
-* A PULSE clock places four breakpoints a period, and after each one the step
-* restarts from a tenth of the last, which made up most of a converter run's
-* time points. This clock is smooth, rising at 50.5 ns and falling at 100.5 ns
-* as the old one did at mid-edge.
-bclock clock_source 0 v={vdd_logic}*0.5*(1+tanh(35*sin(2*pi*1e7*(time-50.5n))))
+* 10 MHz clock with 1 ns edges (10 to 90 %) through its wiring resistance,
+* rising from 50 ns and falling from 100 ns in linear 1.25 ns ramps. XSPICE's
+* square oscillator makes the solver land on both ends of each ramp without
+* cutting its step, which a PULSE or PWL corner does; after each of those the
+* step restarted from a tenth of the last, and that made up most of a run's
+* time points. Every edge is then seen by the input bridge at its ramp's end.
+vclock_control clock_control 0 0
+aclock clock_control clock_source clock_square
+.model clock_square square(cntl_array=[-1 1] freq_array=[1e7 1e7] out_low=0
++ out_high={vdd_logic} duty_cycle=0.5 rise_time=1.25n fall_time=1.25n)
 rclock clock_source clk_pad 200
-
-* Without a breakpoint the solver stepped over whole clock edges, and every
-* event then fell 0.3 to 4.4 ns after its edge wherever a step ended. This
-* source of zero amplitude places one breakpoint 1 ns before each edge's
-* middle, where a droop would start, so that every edge starts from a short step.
-vedge edge_guard 0 pwl(0 0 49.5n 0 99.5n 0 149.5n 0) r=49.5n
 
 * reset release, then enable
 vreset reset_source 0 pwl(0 0 1.5u 0 1.501u {vdd_logic})

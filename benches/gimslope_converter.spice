@@ -4,7 +4,9 @@
 + valid ready error int_en ref_en
 
 * input buffers
-xbuf_clk clk clk_pad vdd_logic vss sg13g2_buf_1
+* The clock enters the sequencer's input bridge straight from its pin. A kit
+* buffer there made the first 30 us of a run cost four times the iterations,
+* and it loads only the logic supply (design notes).
 xbuf_rst rst_n rst_n_pad vdd_logic vss sg13g2_buf_1
 xbuf_enable enable enable_pad vdd_logic vss sg13g2_buf_1
 xbuf_mode long_mode long_mode_pad vdd_logic vss sg13g2_buf_1
@@ -12,7 +14,7 @@ xbuf_mode long_mode long_mode_pad vdd_logic vss sg13g2_buf_1
 * comparator output into the logic through a kit cell input
 xbuf_cmp cmp_sync_in cmp vdd_logic vss sg13g2_buf_1
 
-xseq clk rst_n enable long_mode cmp_sync_in bias_en int_en ref_en int_reset
+xseq clk_pad rst_n enable long_mode cmp_sync_in bias_en int_en ref_en int_reset
 + dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 + valid ready error vdd_logic vss sequencer

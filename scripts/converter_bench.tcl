@@ -3,10 +3,10 @@
 namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # A run that ngspice stops with "timestep too small" is run once more at
-    # this tolerance, and the bench prints a "stalled:" line. The stalls fell
-    # in slow level shifter flips; with level_up's 6 um pull-downs no run of
-    # the nine points stalled (design notes), so this is a fallback.
-    variable retry_reltol 3e-4
+    # this tighter tolerance, and the bench prints a "stalled:" line. At
+    # reltol 1e-4 no run of the nine points stalled (design notes), so this is
+    # a fallback.
+    variable retry_reltol 5e-5
 }
 
 proc converter::setting {name} {
