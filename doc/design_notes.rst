@@ -1351,12 +1351,83 @@ Stall at typical and -40 C
    Symptom: in the same CI run the convert run at typical and -40 C
    stopped with "timestep too small" at 65.65 us, the end of pass 2's
    INTEGRATE, naming unit 8's npn13G2, and its retry at reltol 3e-4 gave
-   the figures. Cause: not traced, and no fix was tried in this work; the
-   CI run of commit e897cc4 stalled at the same two places. With the shorter vcas lift the same
-   point ran through without a stall by hand (252.7 k iterations), but
-   that lift was not kept (see above). The planted fault's rerun (typical,
-   27 C) stalled too, at 42.06 us. ``solver_stalls`` in signoff/pending.
-   Runs: that CI run, and the convert bench at typical and -40 C by hand.
+   the figures. The CI run of commit e897cc4 stalled at the same two
+   places, and the planted fault's rerun (typical, 27 C) stalled too, at
+   42.06 us. With the shorter vcas lift the same point ran through by hand
+   (252.7 k iterations), but that lift was not kept (see above). Cause and
+   fix: see the stalls at the int_en and ref_en edges below. Runs: that CI
+   run, and the convert bench at typical and -40 C by hand.
+
+Cost of a clock edge
+   Symptom: the nine convert runs took 2.27 M Newton iterations against
+   the 1.9 M aimed at, and the fault's rerun 259.5 k against 0.15 M (the
+   clean-clone CI run of commit e897cc4). A quiet clock period cost 32 time
+   points at about 4.3 iterations each (slow and -40 C: 49.9 k accepted
+   points, 215.8 k iterations), where the 5 ns step limit alone needs 20.
+   Cause: every edge. The smooth clock needed a breakpoint 1 ns before each
+   edge's middle, and after any breakpoint ngspice restarts the step from a
+   tenth of the last; and the kit buffer on the clock pin switched at every
+   edge, at small steps and several iterations a point.
+   Fix, in the bench: the clock is XSPICE's square oscillator, linear
+   1.25 ns ramps (1 ns from 10 to 90 %) through the same 200 Ohm. It makes
+   the solver land on both ends of each ramp without cutting the step, so
+   the input bridge sees each edge at its ramp's end. The clock pin feeds
+   the sequencer's input bridge directly, without the kit buffer, which
+   loads only the logic supply. The droops' edge guard, now a zero-amplitude
+   PULSE, runs only over the power-up's 40 droops and over the drooped pass
+   (altered at run time). Droops and guard follow the new edge middles
+   (50.625 ns and every 50 ns). A quiet period then takes 24 time points.
+   Same trap at reltol 5e-4 as before, by hand: slow and -40 C 129.1 k
+   iterations (215.8 k), typical and 27 C 167.5 k (267.1 k), fast and
+   125 C 149.8 k (230.3 k). Against the CI run of commit e897cc4 at slow
+   and -40 C (the plan's test of a waveform): first pass 61.0522 in both,
+   spike shift +0.0021 against -0.0019 LSB, supply shift -0.0015 against
+   +0.0003 LSB, rotate shift +0.0004 against -0.0033 LSB, each within
+   0.005 LSB. With the kit buffer kept on the clock pin, the first 30 us
+   (power-up and SETTLE at slow and -40 C, Gear at reltol 1e-4) took
+   114.3 k iterations and 22.7 k time points with 5.9 k rejected, against
+   29.0 k iterations and 9.8 k points with 0.5 k rejected without it.
+   Tried first: a purely digital clock (XSPICE d_osc into the sequencer's
+   d_cosim) took 76.7 k iterations at slow and -40 C with the same codes,
+   but then no clock reaches the circuit through a source impedance with
+   real edges, so it was not kept.
+
+Stalls at the int_en and ref_en edges
+   Symptom: with the new clock and trap at reltol 5e-4, three of the nine
+   convert runs (slow 27 C, typical 125 C, fast -40 C) and the fault's
+   rerun stopped with "timestep too small", each 3 to 8 ns after a clock
+   edge, most naming unit 8's npn13G2; the CI runs of commits 1736d1e and
+   e897cc4 had stalled the same way at typical and -40 C (65.65 us) and in
+   the fault's rerun. Cause: with every node saved from 43.5 us at slow and
+   27 C, the stall fell at the end of pass 1's INTEGRATE, where int_en falls
+   and ref_en rises. ref_on, ref_on_b and the internal gate nodes of the
+   steering switches behind them changed sign from one time point to the
+   next (ref_on_b -0.030, +0.035, -0.019, +0.015, -0.010 V) while the step
+   shrank: trapezoidal integration's undamped ringing on a stiff node. The
+   same stretch in Gear gave a monotonic edge, and trap with xmu 0.4 a
+   decaying ring, so the ringing is in the integration rule and not in the
+   level shifters. Gear at reltol 5e-4 still stalled in two of the nine
+   runs (slow -40 C at 109.955 us, fast 27 C at 126.953 us, both naming
+   unit 8's npn13G2); the slow one ran through when repeated with every
+   node saved, so it was not traced further.
+   Fix: the deck no longer sets its own method and reltol, and runs Gear at
+   reltol 1e-4 from signoff's header, which is the plan's reference
+   setting. No run stalled at the nine points or in the fault's rerun, by
+   hand. The retry stays, now at reltol 5e-5. Against the CI run of commit
+   e897cc4 (trap, 5e-4, old clock), the integer codes are the same at all
+   nine points, the code errors agree within 0.0001 LSB, the fractional
+   errors within 0.0042 LSB, the spike and supply shifts within 0.0082 and
+   0.0079 LSB and the rotate shifts within 0.0058 LSB (0.0031 LSB apart
+   from typical and -40 C, whose old figure came from a stalled run's
+   retry). Runs: ``signoff sim signoff/gimslope.toml convert`` at each
+   point, and scratch copies of the stalled run decks.
+
+Cost of the converter runs with both fixes
+   By hand, nine points, core_bjt extracted: slow 161.9 k, 170.3 k and
+   186.2 k iterations (-40, 27 and 125 C), typical 195.0 k, 206.4 k and
+   223.3 k, fast 163.4 k, 174.4 k and 189.3 k, 1.67 M in all against
+   1.9 M, and the fault's rerun 146.6 k against 0.15 M (it never raises
+   error, so it runs all seven passes).
 
 Startup cost
    Over its twelve points the startup deck now takes 0.128 M iterations:

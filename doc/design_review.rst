@@ -313,12 +313,16 @@ given.
      - One converter run per point: droops only over the first 2 us (V10)
        and one pass, the first drooped pass read, the supply bench folded
        into convert. The supply moves stay in discarded passes, since a
-       move inside ROTATE did not qualify (V8). In part: the clean-clone CI
-       run of commit e897cc4 took 1872 s (31 minutes), within the 60 minutes, but
-       its gimslope runs needed 2.65 M iterations (converter 2.27 M, the
-       fault's rerun 0.26 M, startup 0.13 M) against 2.5 M, and two runs
-       stalled (design notes).
-     - run counts and CI time in the README; ``converter_iterations``
+       move inside ROTATE did not qualify (V8). That left 2.65 M iterations
+       (converter 2.27 M, the fault's rerun 0.26 M, startup 0.13 M) in the
+       clean-clone CI run of commit e897cc4. Then the clock edges were made
+       cheap (design notes, cost of a clock edge): a square-wave source
+       whose ramp ends stop the solver without cutting its step, the clock
+       pin straight into the sequencer's bridge, and the droop guard only
+       over droops. With Gear at reltol 1e-4 (R17) the nine converter runs
+       took 1.67 M and the fault's rerun 146.6 k, by hand on commit
+       ed6c788.
+     - run counts and CI time in the README
    * - R15
      - serious
      - The rotate shift was the core still settling after a pointer step:
@@ -351,12 +355,16 @@ given.
      - moderate
      - One looser setting stalled a convert run at an int_en edge, so the
        stall margin is thin.
-     - No solver setting was changed. The bench keeps its retry and its
-       "stalled:" line. In the clean-clone CI runs of commits 1736d1e and
-       e897cc4 the convert run at typical and -40 C and the fault's rerun
-       stalled once each and gave their figures at the retry; the cause is
-       not traced.
-     - convert bench; ``solver_stalls``
+     - The stalls fell at int_en and ref_en edges, where trap rang from
+       point to point on the level shifters' outputs and the switch gates
+       behind them; Gear gives a monotonic edge there, so the ringing is in
+       the integration rule (design notes). The convert deck now runs Gear
+       at reltol 1e-4 from signoff's header, the plan's reference setting,
+       and no run stalled at the nine points or in the fault's rerun, by
+       hand on commit ed6c788. Gear at reltol 5e-4 still stalled twice.
+       The bench keeps its retry, now at reltol 5e-5, and its "stalled:"
+       line.
+     - convert bench; design notes
    * - V5
      - serious
      - The lock named the spike and supply rows on the supply bench, so one
@@ -368,9 +376,9 @@ given.
      - serious
      - The budget left out rejected points, the passes without ARM or
        ZERO, and the planted fault's rerun through every pass.
-     - The run counts in the README give each converter run's iterations
-       and the fault's rerun from the CI run.
-     - run counts in the README; ``converter_iterations``
+     - The run counts in the README give each converter run's iterations,
+       rejected points included, and the fault's rerun through every pass.
+     - run counts in the README
    * - V7
      - serious
      - The rotate shift row allows 0.15 LSB while its cause was 0.117 % of

@@ -125,7 +125,7 @@ The project needs `signoff`, the sign-off command installed on these machines. `
 
 ## Verification
 
-The transistor benches are plain ngspice decks in benches/. The convert deck runs through scripts/converter_bench.tcl, which writes one run deck from signoff's header and netlist, the kit's logic cells and the bench deck, runs it in one ngspice process, and reads its figures; a run that the solver stops ("timestep too small") is run once more at reltol 3e-4 with a "stalled:" line. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from a smooth source with 1 ns edges (10 to 90 %) and one breakpoint 1 ns before each edge's middle, through 200 Ohm into a kit buffer, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
+The transistor benches are plain ngspice decks in benches/. The convert deck runs through scripts/converter_bench.tcl, which writes one run deck from signoff's header and netlist, the kit's logic cells and the bench deck, runs it in one ngspice process, and reads its figures; a run that the solver stops ("timestep too small") is run once more at reltol 5e-5 with a "stalled:" line. The whole converter runs the sequencer in Icarus through d_cosim. The 10 MHz clock comes from XSPICE's square oscillator with linear 1 ns edges (10 to 90 %) through 200 Ohm into the sequencer's clock input, every control line goes through a kit buffer on vdd_logic into its level shifter, and the comparator drives a kit buffer input. Nothing ideal stands between the analog blocks. core_bjt is simulated from its extracted netlist in every bench, and the other blocks as schematics.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -163,8 +163,8 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here are those of the CI run (clean clone of commit e897cc4, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores). The decks run trap at reltol 5e-4 with a 5 ns step limit and an abstol of 1 nA, as before.
+Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here were taken by hand on commit ed6c788 (`signoff sim signoff/gimslope.toml convert` at each point, extracted core, one ngspice thread per run). Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
 
-Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. The nine convert runs took 211.9 k to 245.4 k Newton iterations at slow and fast and 267.1 k to 355.4 k at typical, 2.27 M in all, against 3.20 M for the 18 convert and supply runs of the CI run of commit ca89060 and the 1.9 M aimed at. The run at typical and -40 C stalled at 65.65 us and its retry at reltol 3e-4 gave its figures, so its count holds both runs. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes, stalled once too, and took 259.5 k. The twelve startup runs took 0.128 M: 11.5 k to 12.0 k at -40 C and 9.2 k to 9.9 k at 125 C, against 1.26 M before the start-up ringing was damped. The gimslope runs thus need 2.65 M against the 2.5 M aimed at, and `converter_iterations` and `solver_stalls` stay in signoff/pending. A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
+Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes and took 146.6 k against 0.15 M. The twelve startup runs took 0.128 M in the CI run of commit e897cc4 (11.5 k to 12.0 k at -40 C, 9.2 k to 9.9 k at 125 C), and their deck has not changed since. So the gimslope runs need about 1.95 M against 2.5 M. The clock source, the clock pin without a kit buffer and the integration method are what brought the converter runs from 2.27 M (design notes, cost of a clock edge). A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
 
 The clean-clone `.ci/run` of commit e897cc4 took 1872 s (31 minutes) and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 11 of its 19 rows met (the 9 of 17 binding rows, rotate_shift and rotate_error_pct), and the planted fault caught. The run of commit 1736d1e, with the same cells and converter benches, took 1985 s and gave the same figures and counts. Earlier clean-clone runs with a convert and a supply run per point took 5598 s for commit ca89060, and with one supply run per case 4803 to 5819 s.
