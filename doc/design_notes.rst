@@ -1332,20 +1332,48 @@ pcas after enable at slow and 125 C
 Start-up delay at slow and 125 C (open)
    Symptom: in the clean-clone CI run of commit 1736d1e vcm was -0.259 %
    from its final value at the end of SETTLE at slow and 125 C, and
-   -0.026 % at slow and 27 C. Cause: the core came up 13 us after enable.
-   The vcas lift (xmkvc, 1.4 by 40 um) triples the capacitance on sub that
-   the trickle discharges before the kick starts. Tried: the same W/L
-   drawn 0.35 by 10 um. By hand it gave settle_vcm_pct -0.0021 % at slow
-   and 125 C, ptat_startup at most 0.003 % over the twelve startup points
-   (-0.320 % with the long lift), vce_max 1.321 V and base_ringing_mv at
-   most 0.32 mV; but the core loop bench then found only the half-on
-   operating point at slow and 27 C, with either shunt setting (loop gain
-   at 10 Hz 20 and 27 dB), so core_phase_margin had no value there. The
+   -0.026 % at slow and 27 C (the same in the CI runs of commits e897cc4
+   and 245911d). Cause: the core came up 13 us after enable. The vcas
+   lift (xmkvc, 1.4 by 40 um, gate on sub) triples the capacitance on sub
+   that the trickle discharges before the kick starts.
+   Tried first: the same W/L drawn 0.35 by 10 um. By hand it gave
+   settle_vcm_pct -0.0021 % at slow and 125 C, ptat_startup at most
+   0.003 % over the twelve startup points (-0.320 % with the long lift),
+   vce_max 1.321 V and base_ringing_mv at most 0.32 mV; but the core loop
+   bench then found only the half-on operating point at slow and 27 C,
+   with either shunt setting (loop gain at 10 Hz 20 and 27 dB), so
+   core_phase_margin had no value there.
+   Then the lift was split into a switch gated by sub and the long device
+   with its gate on vss, which bounds the current and loads no moving
+   node. With a 0.5 by 0.5 um switch: settle_vcm_pct -0.0014 % at slow and
+   125 C, but the core loop bench again found only the half-on state at
+   slow and 27 C (27 to 29 dB), and vcas led x at start-up so that Q1 saw
+   1.72 V at slow, -40 C and 3.6 V. With switches 2 and 5 um long the core
+   loop bench did not reach the running operating point at slow and 27 C
+   either. With the long device's
+   drain on the small node between the two, that node swung to -9 V in the
+   supply ramp and the convert run stalled at slow and 27 C.
+   Last, the switch was drawn with the long device's W/L at a sixteenth of
+   its gate area, 0.35 by 10 um, so that the lift turns on with the kick,
+   and the long device (1.4 by 40 um, gate on vss) kept its drain on vcas.
+   By hand on the cells of commit 245911d with this change: settle_r1_pct
+   and settle_ibias_pct 0.0000 % and settle_vcm_pct -0.0020 to 0.0000 % at
+   the nine convert points (-0.0020 % at slow and 125 C, -0.0005 % at slow
+   and 27 C), with no stall and the codes and shifts of the CI run within
+   0.001 LSB; ptat_startup within 0.0028 % at the twelve startup points
+   (-0.320 % on the committed cells), vce_max at most 1.127 V,
+   rotate_error_pct -0.0024 to +0.0047 %, base_ringing_mv at most 0.26 mV
+   (fast, -40 C, 3.6 V; at most 0.0005 mV on the committed cells);
+   core_phase_margin 86.25 to 90.44 deg at the nine core loop points. But
+   the integrator loop bench found no operating point at slow and 125 C
+   ("The operating point could not be simulated successfully"), so the
+   change was not kept. That bench sets up to 153 node hints from a
+   sweep's last point, and the split lift adds a node; whether the failure
+   lies in the hints or in the circuit was not found. The
    long lift stays, and the delay with it; ``settle`` in signoff/pending
-   holds the figures. Runs: that CI run, ``signoff sim
-   signoff/gimslope.toml startup`` at the three corners, the convert bench
-   at slow and 125 C and the core loop bench at the three corners, by hand
-   with the short lift.
+   holds the figures. Runs: ``signoff sim signoff/gimslope.toml`` startup,
+   core_loop and integrator_loop at the three corners and convert at the
+   nine points and with the planted fault, by hand with each lift.
 
 Stall at typical and -40 C
    Symptom: in the same CI run the convert run at typical and -40 C
@@ -1427,7 +1455,9 @@ Cost of the converter runs with both fixes
    186.2 k iterations (-40, 27 and 125 C), typical 195.0 k, 206.4 k and
    223.3 k, fast 163.4 k, 174.4 k and 189.3 k, 1.67 M in all against
    1.9 M, and the fault's rerun 146.6 k against 0.15 M (it never raises
-   error, so it runs all seven passes).
+   error, so it runs all seven passes). The clean-clone CI run of commit
+   245911d gave the same counts and no stall, the twelve startup runs took
+   0.129 M, and the whole CI took 1509 s.
 
 Startup cost
    Over its twelve points the startup deck now takes 0.128 M iterations:

@@ -320,8 +320,9 @@ given.
        whose ramp ends stop the solver without cutting its step, the clock
        pin straight into the sequencer's bridge, and the droop guard only
        over droops. With Gear at reltol 1e-4 (R17) the nine converter runs
-       took 1.67 M and the fault's rerun 146.6 k, by hand on commit
-       ed6c788.
+       took 1.67 M, the fault's rerun 146.6 k and the startup runs 0.13 M,
+       1.95 M in all, and the clean-clone CI run of commit 245911d took
+       1509 s (25 minutes).
      - run counts and CI time in the README
    * - R15
      - serious
@@ -348,8 +349,9 @@ given.
        125 C. base_ringing_mv at most 0.0005 mV at both start-ups of all
        twelve points (23 and 24 mV at the restart, -40 C and 3.6 V, on the
        cells before); 11.5 k to 12.0 k iterations at -40 C, 9.2 k to 9.9 k
-       at 125 C (clean-clone CI run of commit e897cc4, core_bjt extracted). The wide lift slows the
-       start at slow and 125 C (design notes; ``settle``).
+       at 125 C (clean-clone CI run of commit e897cc4, core_bjt extracted).
+       The wide lift's gate slows the start at slow and 125 C (design
+       notes, start-up delay; ``settle``).
      - startup bench figures and counts
    * - R17
      - moderate
@@ -361,7 +363,8 @@ given.
        the integration rule (design notes). The convert deck now runs Gear
        at reltol 1e-4 from signoff's header, the plan's reference setting,
        and no run stalled at the nine points or in the fault's rerun, by
-       hand on commit ed6c788. Gear at reltol 5e-4 still stalled twice.
+       hand on commit ed6c788 and in the clean-clone CI run of commit
+       245911d. Gear at reltol 5e-4 still stalled twice.
        The bench keeps its retry, now at reltol 5e-5, and its "stalled:"
        line.
      - convert bench; design notes
@@ -404,9 +407,12 @@ given.
      - Explained: the base-current readout ibr reached its level 18 to 26 us
        after enable; the start-up now pulls it down. SETTLE stays at 256
        cycles, since at 192 vcm was 0.083 % off at slow and 125 C (scratch
-       deck by hand, extracted core), and the wide vcas lift of R16 leaves
-       vcm 0.259 % off at slow and 125 C even at 256 (CI run of commit
-       e897cc4).
+       deck by hand, extracted core). The wide vcas lift of R16 left vcm
+       0.259 % off at slow and 125 C even at 256 (CI runs of commits
+       e897cc4 and 245911d). A lift split into a small switch and the long
+       device brought every settle figure within 0.0020 % at the nine
+       points by hand, but the integrator loop bench then had no operating
+       point at slow and 125 C, so it was not kept (design notes).
      - convert settle figures; ``settle``
    * - V10
      - moderate

@@ -48,7 +48,7 @@ core_bjt is drawn, and every bench simulates its extracted netlist. layout/core_
 | DRC (kit KLayout deck) | clean | same |
 | LVS (Magic and netgen) | 36 devices and 23 ports match | same |
 | wiring capacitance | 433 fF in all; base 15 fF, each collector 4.8 to 7.6 fF, each emitter 5.2 to 8.0 fF | same, extracted |
-| core_phase_margin | 86.2 to 90.5 deg over the three corners and -40 to 125 C | CI run of commit e897cc4, extracted core |
+| core_phase_margin | 86.2 to 90.5 deg over the three corners and -40 to 125 C | CI run of commit 245911d, extracted core |
 | layout fault (R2's last link left out) | caught by LVS | same |
 
 The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GDS and the extraction stay in build/.
@@ -71,7 +71,7 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit e897cc4: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 245911d: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -80,13 +80,13 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | code | within 2 LSB | -0.098, -0.955, 0.222 LSB at -40, 27, 125 C | slow | CI run |
 | code | within 2 LSB | -0.520, 0.315, -0.439 LSB at -40, 27, 125 C | fast | CI run |
 | analog_current | at most 100 uA | 44.0 uA | typical, 27 C | CI run |
-| spike_shift | within 1 LSB | fractional -0.0016, +0.0035, -0.0022 LSB at -40, 27, 125 C; integer +1, +1, +1 | typical | CI run |
-| spike_shift | within 1 LSB | fractional -0.0019, -0.0018, +0.0038 LSB; integer 0, 0, 0 | slow | CI run |
-| spike_shift | within 1 LSB | fractional -0.0053, -0.0046, +0.0059 LSB; integer -1, 0, -1 | fast | CI run |
-| supply_shift | within 1 LSB | fractional +0.0089, +0.0176, +0.0087 LSB at -40, 27, 125 C; integer 0, 0, +1 | typical | CI run |
-| supply_shift | within 1 LSB | fractional +0.0003, +0.0076, +0.0167 LSB; integer 0, 0, 0 | slow | CI run |
-| supply_shift | within 1 LSB | fractional +0.0181, +0.0145, +0.0064 LSB; integer +1, 0, +1 | fast | CI run |
-| rotate_shift (the project's own) | within 0.15 LSB | fractional -0.0062, -0.0013, +0.0046 LSB (typical), -0.0033, +0.0006, +0.0020 LSB (slow), +0.0032, +0.0001, +0.0042 LSB (fast) at -40, 27, 125 C | all three | CI run |
+| spike_shift | within 1 LSB | fractional +0.0011, +0.0003, -0.0004 LSB at -40, 27, 125 C; integer +1, +1, +1 | typical | CI run |
+| spike_shift | within 1 LSB | fractional +0.0063, +0.0005, -0.0015 LSB; integer 0, 0, 0 | slow | CI run |
+| spike_shift | within 1 LSB | fractional +0.0022, +0.0013, -0.0001 LSB; integer -1, 0, -1 | fast | CI run |
+| supply_shift | within 1 LSB | fractional +0.0168, +0.0152, +0.0107 LSB at -40, 27, 125 C; integer 0, 0, +1 | typical | CI run |
+| supply_shift | within 1 LSB | fractional +0.0067, +0.0108, +0.0115 LSB; integer 0, 0, 0 | slow | CI run |
+| supply_shift | within 1 LSB | fractional +0.0170, +0.0149, +0.0083 LSB; integer +1, 0, +1 | fast | CI run |
+| rotate_shift (the project's own) | within 0.15 LSB | fractional -0.0004, +0.0004, +0.0043 LSB (typical), -0.0010, +0.0003, +0.0035 LSB (slow), +0.0001, +0.0008, +0.0047 LSB (fast) at -40, 27, 125 C | all three | CI run |
 | rotate_error_pct (the project's own) | within 0.01 % | -0.0025 to +0.0040 % (edge_error_pct, printed beside it: -0.019 to +0.0015 %) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 80.6 to 81.0 deg (slow) | all three, -40 to 125 C | CI run |
 | core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
@@ -94,9 +94,9 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | model rows, logic rows | | not built yet | | |
 
-The spike and supply shifts are fractional (the count corrected by its residues), so their limit of 0.15 LSB, which is the aim of the issue that closed the corners, is met at all nine points with a margin of more than eight. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0062 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
+The spike and supply shifts are fractional (the count corrected by its residues), and they stay within 0.017 LSB at all nine points, far inside the specification's 1 LSB. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0047 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
-The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (CI run) the voltage across R1 is within 0.0071 % and the integrator's bias within 0.0024 %, and vcm within 0.0092 % at seven points, but vcm is -0.259 % off at slow and 125 C and -0.026 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet: there the core comes up about 13 us after enable, because the start-up's vcas lift loads the node that its trickle discharges. SETTLE stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give the attempts.
+The convert run also prints how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE. Over the nine points (CI run) the voltage across R1 is within 0.0070 % and the integrator's bias within 0.0024 %, and vcm within 0.0091 % at seven points, but vcm is -0.259 % off at slow and 125 C and -0.026 % at slow and 27 C, against the 0.01 % that SETTLE's length must meet: there the core comes up about 13 us after enable, because the gate of the start-up's vcas lift loads the node that its trickle discharges. A lift split into a small switch on that node and the long device brought every settle figure within 0.0020 % by hand, but the integrator loop bench then found no operating point at slow and 125 C, so it was not kept. SETTLE stays at 256 cycles, and `settle` stays in signoff/pending; the design notes give the four attempts.
 
 Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples 10`, by hand on the deck of commit d2f8f1f, 10 fixed-seed samples of the core and steering, core_bjt as schematic): the sigma of I_P / I_R at one pointer position is 0.011 to 0.022 over the nine positions (about 0.016, 2.6 % of the ratio of 0.62, or about 2 LSB on a 128-cycle code), and the sigma of the mean over the nine positions is 0.0019 (0.30 %, 0.24 LSB). The mean ratio of the samples is 0.619 to 0.624. The present deck, which lost its hints on the npn13G2's inner node, gave 0.62042 at every position with the extracted core and no mismatch samples (typical, 27 C, by hand); the ten samples were not run again on the extracted core.
 
@@ -163,8 +163,8 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here were taken by hand on commit ed6c788 (`signoff sim signoff/gimslope.toml convert` at each point, extracted core, one ngspice thread per run). Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
+Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here are those of the CI run (clean clone of commit 245911d, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores); the by-hand runs of the same benches on commit ed6c788 gave the same counts. Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
 
-Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes and took 146.6 k against 0.15 M. The twelve startup runs took 0.128 M in the CI run of commit e897cc4 (11.5 k to 12.0 k at -40 C, 9.2 k to 9.9 k at 125 C), and their deck has not changed since. So the gimslope runs need about 1.95 M against 2.5 M. The clock source, the clock pin without a kit buffer and the integration method are what brought the converter runs from 2.27 M (design notes, cost of a clock edge). A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
+Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes and took 146.6 k against 0.15 M. The twelve startup runs took 0.129 M (9.4 k to 12.1 k each). So the gimslope runs needed 1.95 M against the 2.5 M aimed at. The clock source, the clock pin without a kit buffer and the integration method are what brought the converter runs from 2.27 M (design notes, cost of a clock edge). A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
 
-The clean-clone `.ci/run` of commit e897cc4 took 1872 s (31 minutes) and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 11 of its 19 rows met (the 9 of 17 binding rows, rotate_shift and rotate_error_pct), and the planted fault caught. The run of commit 1736d1e, with the same cells and converter benches, took 1985 s and gave the same figures and counts. Earlier clean-clone runs with a convert and a supply run per point took 5598 s for commit ca89060, and with one supply run per case 4803 to 5819 s.
+The clean-clone `.ci/run` of commit 245911d took 1509 s (25 minutes) with an empty HOME and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 11 of its 19 rows met (the 9 of 17 binding rows, rotate_shift and rotate_error_pct), and the planted fault caught. No run stalled. The run of commit e897cc4, with the earlier clock and trap at reltol 5e-4, took 1872 s, and earlier clean-clone runs with a convert and a supply run per point took 5598 s for commit ca89060, and with one supply run per case 4803 to 5819 s.
