@@ -127,7 +127,7 @@ xmkpc vss sub pcas vdd sg13_hv_pmos w=0.35u l=20u ng=1 as=0.119p ad=0.119p ps=1.
 * Four times the first width, with the vcas generator: at 0.35 um the stronger generator held
 * vcas down at enable and the base rang again at -40 C. Its gate loads sub, so the core starts
 * about 13 us after enable at slow and 125 C (open, see the design notes); drawn 0.35 by 10 um
-* it started sooner, but the core loop bench then found only a half-on operating point.
+* it started sooner, but the core loop bench then found no running operating point.
 xmkvc vcas sub vdd vdd sg13_hv_pmos w=1.4u l=40u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * disable

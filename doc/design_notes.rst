@@ -1345,14 +1345,23 @@ Start-up delay at slow and 125 C (open)
    core_phase_margin had no value there.
    Then the lift was split into a switch gated by sub and the long device
    with its gate on vss, which bounds the current and loads no moving
-   node. With a 0.5 by 0.5 um switch: settle_vcm_pct -0.0014 % at slow and
-   125 C, but the core loop bench again found only the half-on state at
-   slow and 27 C (27 to 29 dB), and vcas led x at start-up so that Q1 saw
-   1.72 V at slow, -40 C and 3.6 V. With switches 2 and 5 um long the core
-   loop bench did not reach the running operating point at slow and 27 C
-   either. With the long device's
-   drain on the small node between the two, that node swung to -9 V in the
-   supply ramp and the convert run stalled at slow and 27 C.
+   node. With a 0.5 by 0.5 um switch from vdd: settle_vcm_pct -0.0014 % at
+   slow and 125 C, but vcas led x at start-up so that Q1 saw 1.72 V at
+   slow and -40 C, and the core loop bench at slow and 27 C read loop
+   gains of 18 and 38 dB and printed no margin. With the long device on
+   the vdd side and the switch on vcas, a 0.35 by 5 um switch passed the
+   twelve startup points (VCE at most 1.18 V) but not the core loop bench
+   at slow and 27 C (29 and 46 dB), and the small node between the two
+   swung to -9 V in the supply ramp through the long device's drain
+   charge, which stalled the convert run at slow and 27 C. A 0.35 by 5 um
+   switch on the vdd side failed the core loop bench there too (23.5 dB).
+   The low loop gains are no second operating point: in each of these
+   variants the bench's gmin and source stepping failed, and ngspice fell
+   back to its transient operating point, a 10 us start-up from off, at
+   whose end the core at slow and 27 C is still settling (e_q2 0.8 % low).
+   A scratch deck with that start-up run for 100 us, and a transient from
+   its end, settled to the point of the committed cells (e_q2 55.11 mV).
+   The same may hold for the first attempt, which was not checked.
    Last, the switch was drawn with the long device's W/L at a sixteenth of
    its gate area, 0.35 by 10 um, so that the lift turns on with the kick,
    and the long device (1.4 by 40 um, gate on vss) kept its drain on vcas.
@@ -1364,12 +1373,17 @@ Start-up delay at slow and 125 C (open)
    (-0.320 % on the committed cells), vce_max at most 1.127 V,
    rotate_error_pct -0.0024 to +0.0047 %, base_ringing_mv at most 0.26 mV
    (fast, -40 C, 3.6 V; at most 0.0005 mV on the committed cells);
-   core_phase_margin 86.25 to 90.44 deg at the nine core loop points. But
+   core_phase_margin 86.25 to 90.44 deg at the nine core loop points
+   (typical and 125 C only at the bench's second try, with the shunts on;
+   gmin stepping completed at all nine, which the switch's size was partly
+   chosen for). But
    the integrator loop bench found no operating point at slow and 125 C
    ("The operating point could not be simulated successfully"), so the
    change was not kept. That bench sets up to 153 node hints from a
    sweep's last point, and the split lift adds a node; whether the failure
-   lies in the hints or in the circuit was not found. The
+   lies in the hints, in the solver's path or in the circuit was not found.
+   An operating point in these benches that does not rest on ngspice's
+   10 us fallback would settle it. The
    long lift stays, and the delay with it; ``settle`` in signoff/pending
    holds the figures. Runs: ``signoff sim signoff/gimslope.toml`` startup,
    core_loop and integrator_loop at the three corners and convert at the
