@@ -11,6 +11,8 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 * cutting its step, which a PULSE or PWL corner does; after each of those the
 * step restarted from a tenth of the last, and that made up most of a run's
 * time points. Every edge is then seen by the input bridge at its ramp's end.
+* benches/convert.sp centres its droops and their guard on the ramps' middles
+* (50.625 ns and every 50 ns), so they move with this timing.
 vclock_control clock_control 0 0
 aclock clock_control clock_source clock_square
 .model clock_square square(cntl_array=[-1 1] freq_array=[1e7 1e7] out_low=0

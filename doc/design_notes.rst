@@ -1417,7 +1417,9 @@ Cost of a clock edge
    the sequencer's input bridge directly, without the kit buffer, which
    loads only the logic supply. The droops' edge guard, now a zero-amplitude
    PULSE, runs only over the power-up's 40 droops and over the drooped pass
-   (altered at run time). Droops and guard follow the new edge middles
+   (altered at run time): in a first trial with no guard at all, the
+   bench's own check refused the run, because the solver had stepped over
+   droops (11 seen on the 20 clock edges it checks in the power-up). Droops and guard follow the new edge middles
    (50.625 ns and every 50 ns). A quiet period then takes 24 time points.
    Same trap at reltol 5e-4 as before, by hand: slow and -40 C 129.1 k
    iterations (215.8 k), typical and 27 C 167.5 k (267.1 k), fast and
