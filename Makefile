@@ -88,14 +88,36 @@ core: layout doc/core_bjt_layout.png
 doc/core_bjt_layout.png: $(LAYOUT) layout/plot_layout.py
 	klayout -b -r layout/plot_layout.py -rd gds=$(LAYOUT) -rd png=$@
 
-model:
-	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
+# the model bench at each corner, then its mismatch samples; each run's table
+# of codes and errors is copied to build/model
+model: rtl layout
+	@mkdir -p build/model
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  echo "== model at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner > build/model/model.$$corner.log 2>&1 || status=1; \
+	  grep -E '^row' build/model/model.$$corner.log || status=1; \
+	  cp build/signoff/gimslope.sim.model/spec/model/$$corner/model.csv build/model/$$corner.csv || status=1; \
+	done; \
+	echo "== model, $(MISMATCH_SAMPLES) fixed-seed samples at typical"; \
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples $(MISMATCH_SAMPLES) \
+	  > build/model/model.samples.log 2>&1 || status=1; \
+	grep -E '^row' build/model/model.samples.log || status=1; \
+	for table in build/signoff/gimslope.sim.model/spec/model/*/model.csv; do \
+	  cp $$table build/model/$$(basename $$(dirname $$table)).csv || status=1; \
+	done; \
+	exit $$status
 
 logic:
 	@echo "make logic: the sequencer's self-checking bench and its flow are not built yet (see signoff/pending)"; exit 1
 
+# doc/datasheet.rst and its plots from the last make check (signoff run of the
+# converter); RUN names that run in the datasheet
+SPEC ?= build/signoff/gimslope/spec
+RUN ?= make check in this work tree
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (see signoff/pending)"; exit 1
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	tclsh scripts/datasheet.tcl $(SPEC) "$(RUN)"
 
 tests:
 	tclsh tests/all.tcl

@@ -24,7 +24,11 @@ module gimslope_model (
     real ir [0:8];            // I_R out of it, A
     real capacitor;           // integrating capacitor, F
     real cmp_offset;          // comparator threshold on the capacitor voltage, V
-    real cmp_delay;           // comparator delay at one LSB per cycle, ns
+    real cmp_delay;           // comparator delay, ns
+    real reset_level;         // capacitor voltage as the reset switch opens, V
+    real step_int_on;         // capacitor voltage step as I_P turns to the summing node, V
+    real step_ref_off;        // the same as I_R turns to its dump, V
+    real step_int_to_ref;     // the same as I_P leaves and I_R arrives on one edge, V
     real rotate_error;        // mean fractional error of I_P in the pass after a pointer step
     real droop_ip_shift;      // mean change of I_P under droops at every clock edge, A
     real droop_ir_shift;      // the same for I_R, A
@@ -37,6 +41,7 @@ module gimslope_model (
     real    time_edge;        // last clock edge, ns
     integer unit;             // pointer position, -1 when dem is not one-hot
     logic   after_rotate;     // the pointer has moved since I_P last flowed
+    logic   int_was, ref_was, reset_was;
     integer faults;           // pointer not one-hot while a current flows
 
     logic cmp_level;          // comparator input above its threshold
@@ -56,7 +61,11 @@ module gimslope_model (
                1.587e-6, 1.587e-6};
         capacitor      = 20e-12;
         cmp_offset     = 0.0;
-        cmp_delay      = 50.0;
+        cmp_delay      = 0.0;
+        reset_level    = 0.0;
+        step_int_on    = 0.0;
+        step_ref_off   = 0.0;
+        step_int_to_ref = 0.0;
         rotate_error   = 0.0;
         droop_ip_shift = 0.0;
         droop_ir_shift = 0.0;
@@ -72,6 +81,10 @@ module gimslope_model (
         void'($value$plusargs("capacitor=%f", capacitor));
         void'($value$plusargs("cmp_offset=%f", cmp_offset));
         void'($value$plusargs("cmp_delay=%f", cmp_delay));
+        void'($value$plusargs("reset_level=%f", reset_level));
+        void'($value$plusargs("step_int_on=%f", step_int_on));
+        void'($value$plusargs("step_ref_off=%f", step_ref_off));
+        void'($value$plusargs("step_int_to_ref=%f", step_int_to_ref));
         void'($value$plusargs("rotate_error=%f", rotate_error));
         void'($value$plusargs("droop_ip_shift=%f", droop_ip_shift));
         void'($value$plusargs("droop_ir_shift=%f", droop_ir_shift));
@@ -84,6 +97,9 @@ module gimslope_model (
         unit         = 0;
         after_rotate = 1'b0;
         faults       = 0;
+        int_was      = 1'b0;
+        ref_was      = 1'b0;
+        reset_was    = 1'b1;
         cmp_level    = 1'b0;
     end
 
@@ -106,9 +122,24 @@ module gimslope_model (
         slope = 1e-9 * current / capacitor;
     endtask
 
+    // Switch events: the charge that each one leaves on the capacitor, as a
+    // step of its voltage. I_P leaving and I_R arriving always share an edge.
     always @(bias_en, int_en, ref_en, int_reset, dem) begin
         advance();
-        if (int_reset || !bias_en) vcap = 0.0;
+        if (int_reset || !bias_en) begin
+            vcap      = 0.0;
+            int_was   = 1'b0;
+            ref_was   = 1'b0;
+            reset_was = 1'b1;
+        end else begin
+            if (reset_was) vcap = reset_level;
+            if (int_en && !int_was) vcap += step_int_on;
+            if (!int_en && int_was) vcap += step_int_to_ref;
+            if (!ref_en && ref_was) vcap += step_ref_off;
+            int_was   = int_en;
+            ref_was   = ref_en;
+            reset_was = 1'b0;
+        end
         if (pointer(dem) != unit) begin
             unit         = pointer(dem);
             after_rotate = 1'b1;

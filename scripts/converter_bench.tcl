@@ -101,7 +101,10 @@ proc converter::main {arguments} {
     }
 }
 
-if {[catch {converter::main $argv} message]} {
-    puts stderr "$argv bench: $message"
-    exit 1
+# the agreement bench sources this file for its deck and run procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {converter::main $argv} message]} {
+        puts stderr "$argv bench: $message"
+        exit 1
+    }
 }
