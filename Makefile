@@ -16,7 +16,7 @@ MISMATCH_SAMPLES := 10
 B ?= core_loop
 C ?= typical
 
-.PHONY: all rtl layout typ bench corners crossed core model logic datasheet check tests smoke pending clean
+.PHONY: all rtl layout typ bench corners crossed core model logic logic-bench datasheet check tests smoke pending clean
 
 all: rtl layout
 
@@ -90,6 +90,10 @@ doc/core_bjt_layout.png: $(LAYOUT) layout/plot_layout.py
 
 model:
 	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
+
+# the sequencer's self-checking bench around the model and its reset test, in Icarus
+logic-bench:
+	SIGNOFF_DIR=build/logic_bench IVERILOG=$(IVERILOG) bash scripts/logic_bench.sh
 
 logic:
 	@echo "make logic: the sequencer's self-checking bench and its flow are not built yet (see signoff/pending)"; exit 1

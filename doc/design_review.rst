@@ -83,7 +83,7 @@ given.
        ever at a steady temperature, and an old code looked like a reading.
      - valid strobes after every completed code. ready is high from the first
        complete code after reset, enable or a mode change.
-     - sequencer RTL; ``logic_bench`` (pending)
+     - sequencer RTL; ``logic_bench``
    * - 8
      - moderate
      - The sampling clock edge carries a spike, which can pull a comparator
@@ -144,7 +144,7 @@ given.
        extra units and jump by about 0.8 C rms at a constant temperature.
      - The pointer returns to unit 0 in the ROTATE before every 4096-cycle
        code.
-     - sequencer RTL; ``logic_bench`` (pending)
+     - sequencer RTL; ``logic_bench``
    * - R1
      - serious
      - 100 mV, 2 ns droops at every clock edge raised I_P / I_R by 1.9 % at
@@ -178,7 +178,7 @@ given.
      - minor
      - error stays high until enable falls, even after good codes follow.
      - Kept as a sticky flag, and stated in the README's pin table.
-     - README pin table; ``logic_bench`` (pending)
+     - README pin table; ``logic_bench``
    * - R6
      - minor
      - level_up at ss, -40 C, 3.6 V and 1.08 V logic has little pull-down
