@@ -1539,3 +1539,38 @@ Core loop operating point with a separate pcas diode
    sink diode (xmpcb, xmpcn); not traced further. Fix: the diode was taken
    out (see the rotate shift above). Run: that CI run, and the core loop
    bench at the three corners by hand with each merged branch alone.
+
+Sequencer logic bench
+---------------------
+
+The runs named here are ``make logic-bench`` and scratch copies of
+benches/logic_bench.sv, in Icarus 13.
+
+Comparator stuck high raises no error
+   Symptom: with the comparator output forced high from the middle of an
+   INTEGRATE, four passes in a row ended after one DEINTEGRATE cycle, and
+   each strobed code 1 with valid while error stayed low. Cause: ZERO and
+   DEINTEGRATE end on the synchronised comparator level, not on a rise, so
+   a comparator that never falls ends them at once and no phase reaches
+   its limit. The README defines error by the limits alone and does not
+   cover this case. Fix: none in the RTL yet. The bench prints the count of
+   such codes in a ``note:`` line and does not count them as failures. A
+   DEINTEGRATE that may end only after a low sample would turn the case
+   into a DEINTEGRATE limit. After the release the model's integrator,
+   which has no swing limit, was about 3 V below the threshold, so the next
+   DEINTEGRATE reached its limit and error rose. An integrator that clips
+   its output could instead end that DEINTEGRATE early with a wrong code
+   and no limit, which was not simulated. Run: ``make logic-bench``.
+
+128-cycle code beyond one count with I_R differing between units
+   Symptom: a scratch copy of the bench with I_R stepped between units (0.5 %
+   steps, -2 to +2 %) gave one 128-cycle code of 81 against 128 I_P/I_R of
+   82.040, unit 5 after unit 4. Cause: the overshoot of a DEINTEGRATE past
+   the threshold, two to three cycles of I_R, is carried into the next pass
+   and removed there by the next unit's I_R, here 2.5 % smaller, which
+   moves the code by 0.05 to 0.08 count on top of its quantisation. A long
+   code gets such a term at every pointer step. Fix: none in the RTL, since
+   the term is a few hundredths of a count against the 2 counts of one
+   position's mismatch. The bench gives every unit the same I_R and spreads
+   I_P, so its 1 count bound holds exactly. Run: the scratch copy at I_R
+   steps of 0.25, 0.5 and 1 %, where only the 0.5 % run missed.

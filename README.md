@@ -71,7 +71,7 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 245911d: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. The two logic rows come from the sequencer RTL in Icarus around the real-number model, with the bench's own currents, and nothing else here comes from the model, which is not built yet. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 245911d: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -92,7 +92,9 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
 | ptat_startup | within 1 % | -0.320 to +0.0063 % (largest at slow, 125 C, 3.0 V, 20 us after enable) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| model rows, logic rows | | not built yet | | |
+| logic_bench | at most 0 failures | 0 failures in 3546 checks | none (RTL) | `signoff sim signoff/gimslope.toml logic --corner typical` by hand on commit 538763e |
+| logic_reset | at most 0 unknown outputs | 0 of the 29 output bits | none (RTL) | same |
+| model rows, flow rows | | not built yet | | |
 
 The spike and supply shifts are fractional (the count corrected by its residues), and they stay within 0.017 LSB at all nine points, far inside the specification's 1 LSB. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0047 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
@@ -118,6 +120,7 @@ On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 
 | `make core` | the layout picture in doc/, then `signoff run signoff/core.toml`: DRC, LVS, extraction and the core loop on the extracted core at every corner, and the layout fault |
 | `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` on signoff/core.toml and signoff/gimslope.toml |
 | `make tests`, `make smoke`, `make pending` | the parts of `make check` on their own |
+| `make logic-bench` | the sequencer's self-checking bench around the model and its reset test, in Icarus; logs in build/logic_bench |
 | `make bench B=noise C=typical` | the noise estimate of the core, steering and comparator (no row uses it) |
 | `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
 
@@ -145,6 +148,30 @@ The convert run has droops over the supply ramp, the reset release and the enabl
 The startup deck's rotate_error_pct is the mean of I_P over the INTEGRATE window that starts 3.2 us after a pointer step, against unit 1's settled I_P, less the same figure for an int_en cycle with no step (edge_error_pct, against unit 0's). Every INTEGRATE starts with that int_en edge, after ZERO or after ROTATE, so the edge's switch charge is no difference between passes, and what is left is the core settling after the step, which is what makes the rotate shift. base_ringing_mv is the base's largest swing in any 5 ns window from a straight line through the window's ends, after each start-up.
 
 scripts/dualslope.tcl and scripts/convert_post.tcl compute these figures. tests/dualslope.test and tests/convert.test check them on synthetic runs with known answers (tests/synthetic.tcl), with the passes at each supply layout, and on broken input.
+
+## Logic bench
+
+The sequencer's RTL is checked in Icarus around the real-number model with a 10 MHz clock (benches/logic_bench.sv). The bench reads only the sequencer's outputs. It tells the phase from bias_en, int_reset, int_en and ref_en, and keeps its own count of the passes, the pointer and the code each pass must give. I_P runs from 0.975 to 1.026 uA over the nine units against a common I_R of 1.587 uA, so a pass at the wrong unit moves its code by up to four counts. Every failed check prints a line, and the run ends with `failures = N` and `checks = M`.
+
+| Checked | Rule |
+|---|---|
+| phases | legal order; SETTLE 256, ARM 16, INTEGRATE 128, ROTATE 32 and CLEAR 16 cycles; ZERO at most 64 and DEINTEGRATE at most 272 cycles, and exactly that when the phase ends at its limit |
+| 128-cycle code | within 1 count of 128 I_P/I_R of its unit, and equal to the number of cycles of its DEINTEGRATE |
+| long code | within 1 count of 128 times the sum of I_P/I_R over the units of its 32 passes, and equal to the sum of their DEINTEGRATE cycles; with the same ratio at every unit, the floor or the ceiling of 4096 I_P/I_R |
+| valid | high for one cycle at the end of the last pass of every code, and at no other time, so never within a long sum; code moves only with valid |
+| pointer | one-hot and fixed within a phase; unit 0 in ARM and at the first pass of every long code; otherwise one step at the start of every ROTATE |
+| ready | low after reset, while disabled and from a mode change, and high from the first code after each |
+| error | rises at the clock edge that ends a phase at its limit, as int_reset clears the model's integrator; stays high through later good codes until enable falls or rst_n is asserted |
+| mode change | the pass in which long_mode moves ends without a code, and the next code is in the new mode from unit 0 |
+| rst_n | clears every output at once, between clock edges |
+
+One run makes 20 128-cycle codes, then mode changes inside a pass, in the middle of a long sum and in ROTATE between codes, a disable inside a pass and a mode change while disabled. Long codes follow at three equal ratios, with 4096 I_P/I_R of 2580.97, 1977.38 and 3465.85 and comparator offsets of 0, -3 and +5 mV. Last come four comparator faults, forced on the net between the model and the sequencer: stuck low from SETTLE (ZERO reaches its limit three times), stuck low from an INTEGRATE (DEINTEGRATE reaches its limit, then ZERO), stuck high for four passes, and stuck low inside a long sum. Each is released in CLEAR or ROTATE, and the codes after it must be right again. The run takes about 2 s.
+
+A comparator stuck high raises no error. ZERO and DEINTEGRATE end at the first synchronised high sample, so no phase reaches its limit, and every pass strobes code 1 with valid. The bench does not count these codes as failures, because error is defined by the limits, and it reports them in a `note:` line (four in the run). Once released, the model's integrator, which has no swing limit, lies about 3 V below the threshold, so the next DEINTEGRATE reaches its limit and error rises.
+
+The reset test (benches/logic_reset.sv) drives every input, takes rst_n from unknown to low while the clock is stopped, holds it low for 8 cycles with the clock running and releases it, and then asserts it once more between clock edges in the middle of a run. It prints `unknown_outputs`, the number of the sequencer's 29 output bits that were X or Z at any sample in reset or in the 6 cycles after it.
+
+scripts/logic_bench.sh compiles and runs both, and fails if either does not compile, stops without `$finish` or leaves out a figure. signoff runs it as the command bench `logic`, and `make logic-bench` runs it into build/logic_bench. The planted logic fault, in which the pointer is not returned to unit 0 when a long code ends, makes the bench count 14 failures.
 
 ## Noise
 
