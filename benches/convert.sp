@@ -16,7 +16,7 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save valid int_en ref_en vdd vsupply#branch xconverter.xanalog.vint xconverter.xanalog.sum
+save valid error int_en ref_en vdd vsupply#branch xconverter.xanalog.vint xconverter.xanalog.sum
 + xconverter.xanalog.e_q2 xconverter.xanalog.vcm xconverter.xanalog.ibias_int
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
@@ -59,8 +59,14 @@ end
 
 * A run that the solver stops ("timestep too small") ends here, since a
 * resume after it would start the run again from time zero.
+* A phase that reaches its limit raises error, and the run stops there.
 stop when v(valid) > 0.6
+stop when v(error) > 0.6
 tran 5n 500u 0 5n uic
+if error[length(error) - 1] gt 0.6
+  echo converter raised error
+  quit
+end
 if valid[length(valid) - 1] lt 0.6
   echo converter run stalled
   quit

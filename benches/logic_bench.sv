@@ -544,16 +544,15 @@ module logic_bench;
         set_enable(1'b1);
         wait_codes(2, StartCycles + 2 * PassCycles);
 
-        // Stuck high for four passes: each ends at once with code 1, and the
-        // model's integrator, which has no swing limit, runs 3 V below the
-        // threshold, so the first DEINTEGRATE after release reaches its limit
+        // Stuck high from INTEGRATE: DEINTEGRATE never sees the comparator
+        // low, so it reaches its limit, and so does each ZERO after it
         wait_integrate(0, PassCycles);
         cycles(40);
         force_comparator(1'b1);
-        wait_codes(4, 5 * PassCycles);
-        cycles(10);
+        wait_limits(3, PassCycles + 2 * (ClearCycles + ArmCycles + ZeroLimit));
+        check(error === 1'b1, "no error with the comparator stuck high");
+        cycles(5);
         release_comparator();
-        wait_limits(1, 2 * PassCycles);
         wait_codes(3, StartCycles + 3 * PassCycles);
 
         // Stuck low in pass 6 of a long code: no partial sum, then a whole code from unit 0
@@ -591,8 +590,8 @@ module logic_bench;
         close_spans();
         check(analog.faults == 0, $sformatf("model saw %0d passes with no one-hot pointer", analog.faults));
 
-        if (forced_codes > 0)
-            $display("note: %0d codes strobed with error low while the comparator was forced", forced_codes);
+        check(forced_codes == 0,
+              $sformatf("%0d codes strobed with error low while the comparator was forced", forced_codes));
         $display("codes_checked = %0d", codes);
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

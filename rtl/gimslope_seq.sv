@@ -88,6 +88,7 @@ module gimslope_seq (
     logic [12:0] code_next;
     logic        valid_next, ready_next, error_next;
     logic        mode_changed;
+    logic        low_seen, low_seen_next;
 
     assign cycles       = count + 9'd1;
     assign total        = sum + 14'(cycles);
@@ -106,6 +107,7 @@ module gimslope_seq (
         valid_next       = 1'b0;
         ready_next       = ready && !mode_changed;
         error_next       = error;
+        low_seen_next    = low_seen || !cmp_high;
 
         case (phase)
             OFF: begin
@@ -132,8 +134,11 @@ module gimslope_seq (
                     count_next = '0;
                 end
 
+            // ZERO and DEINTEGRATE end only on a comparator that was seen
+            // low in the same phase, so that one stuck high runs them into
+            // their limits instead of strobing codes of one count.
             ZERO:
-                if (cmp_high) begin
+                if (cmp_high && low_seen) begin
                     phase_next = INTEGRATE;
                     count_next = '0;
                 end else if (cycles == 9'(ZeroLimit)) begin
@@ -150,7 +155,7 @@ module gimslope_seq (
             // The count includes the cycle in which the synchronised cmp is
             // seen, exactly as ZERO does, so the latency cancels.
             DEINTEGRATE:
-                if (cmp_high) begin
+                if (cmp_high && low_seen) begin
                     phase_next = ROTATE;
                     count_next = '0;
                     dem_next   = dem_rotated;
@@ -196,6 +201,8 @@ module gimslope_seq (
             dem_next   = 9'd1;
         end
 
+        if (phase_next != phase) low_seen_next = 1'b0;
+
         // A new ARM starts the long sum afresh in the wanted mode
         if (phase_next == ARM && phase != ARM) begin
             long_active_next = long_wanted;
@@ -219,12 +226,14 @@ module gimslope_seq (
         if (!reset_n) begin
             phase       <= OFF;
             count       <= '0;
+            low_seen    <= 1'b0;
             long_active <= 1'b0;
             pass        <= '0;
             sum         <= '0;
         end else begin
             phase       <= phase_next;
             count       <= count_next;
+            low_seen    <= low_seen_next;
             long_active <= long_active_next;
             pass        <= pass_next;
             sum         <= sum_next;

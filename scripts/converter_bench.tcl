@@ -63,6 +63,9 @@ proc converter::run {folder} {
     set channel [open [file join $folder run.log] r]
     set text [read $channel]
     close $channel
+    if {[regexp -line {^converter raised error} $text]} {
+        error "the sequencer raised error before the first code, see [file join $folder run.log]"
+    }
     if {[regexp {Timestep too small; time = ([-+0-9.eE]+)} $text -> time]} {
         return $time
     }
