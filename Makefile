@@ -112,15 +112,15 @@ model: rtl layout
 logic-bench:
 	SIGNOFF_DIR=build/logic_bench IVERILOG=$(IVERILOG) bash scripts/logic_bench.sh
 
-logic:
-	@echo "make logic: the sequencer's self-checking bench and its flow are not built yet (see signoff/pending)"; exit 1
+# the sequencer's self-checking bench and reset test, then the stock OpenROAD flow
+logic: logic-bench flow
 
 # doc/datasheet.rst and its plots from the last make check (signoff run of the
 # converter); RUN names that run in the datasheet
 SPEC ?= build/signoff/gimslope/spec
 RUN ?= make check in this work tree
 datasheet:
-	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	@command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	tclsh scripts/datasheet.tcl $(SPEC) "$(RUN)"
 
 tests:

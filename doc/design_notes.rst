@@ -1552,15 +1552,18 @@ Comparator stuck high raises no error
    each strobed code 1 with valid while error stayed low. Cause: ZERO and
    DEINTEGRATE end on the synchronised comparator level, not on a rise, so
    a comparator that never falls ends them at once and no phase reaches
-   its limit. The README defines error by the limits alone and does not
-   cover this case. Fix: none in the RTL yet. The bench prints the count of
-   such codes in a ``note:`` line and does not count them as failures. A
-   DEINTEGRATE that may end only after a low sample would turn the case
-   into a DEINTEGRATE limit. After the release the model's integrator,
-   which has no swing limit, was about 3 V below the threshold, so the next
-   DEINTEGRATE reached its limit and error rose. An integrator that clips
-   its output could instead end that DEINTEGRATE early with a wrong code
-   and no limit, which was not simulated. Run: ``make logic-bench``.
+   its limit. Fix: ZERO and DEINTEGRATE now end only on a comparator
+   that was seen low in the same phase (one more register in the
+   sequencer). Stuck high, DEINTEGRATE reaches its limit, then every ZERO
+   after it, and error rises. The bench's stuck-high case now waits for
+   three limits and counts any code strobed with error low while the
+   comparator is forced as a failure. In normal operation the comparator is
+   low in the first cycle of both phases, so no code moves; the smoke test
+   gave its codes 81 and 81 as before. The convert and agreement decks stop
+   when error rises, because the planted comparator fault (inputs swapped)
+   now runs ZERO into its limit instead of strobing codes. Run: ``make
+   logic-bench`` before and after the change (0 failures in 3525 checks
+   after), ``make smoke``.
 
 128-cycle code beyond one count with I_R differing between units
    Symptom: a scratch copy of the bench with I_R stepped between units (0.5 %

@@ -165,9 +165,9 @@ The sequencer's RTL is checked in Icarus around the real-number model with a 10 
 | mode change | the pass in which long_mode moves ends without a code, and the next code is in the new mode from unit 0 |
 | rst_n | clears every output at once, between clock edges |
 
-One run makes 20 128-cycle codes, then mode changes inside a pass, in the middle of a long sum and in ROTATE between codes, a disable inside a pass and a mode change while disabled. Long codes follow at three equal ratios, with 4096 I_P/I_R of 2580.97, 1977.38 and 3465.85 and comparator offsets of 0, -3 and +5 mV. Last come four comparator faults, forced on the net between the model and the sequencer: stuck low from SETTLE (ZERO reaches its limit three times), stuck low from an INTEGRATE (DEINTEGRATE reaches its limit, then ZERO), stuck high for four passes, and stuck low inside a long sum. Each is released in CLEAR or ROTATE, and the codes after it must be right again. The run takes about 2 s.
+One run makes 20 128-cycle codes, then mode changes inside a pass, in the middle of a long sum and in ROTATE between codes, a disable inside a pass and a mode change while disabled. Long codes follow at three equal ratios, with 4096 I_P/I_R of 2580.97, 1977.38 and 3465.85 and comparator offsets of 0, -3 and +5 mV. Last come four comparator faults, forced on the net between the model and the sequencer: stuck low from SETTLE (ZERO reaches its limit three times), stuck low from an INTEGRATE (DEINTEGRATE reaches its limit, then ZERO), stuck high from an INTEGRATE (DEINTEGRATE reaches its limit, then each ZERO), and stuck low inside a long sum. Each is released in CLEAR or ROTATE, and the codes after it must be right again. The run takes about 2 s.
 
-A comparator stuck high raises no error. ZERO and DEINTEGRATE end at the first synchronised high sample, so no phase reaches its limit, and every pass strobes code 1 with valid. The bench does not count these codes as failures, because error is defined by the limits, and it reports them in a `note:` line (four in the run). Once released, the model's integrator, which has no swing limit, lies about 3 V below the threshold, so the next DEINTEGRATE reaches its limit and error rises.
+ZERO and DEINTEGRATE end only on a comparator that the sequencer has seen low in the same phase. A comparator stuck high therefore runs them into their limits and raises error, where it would otherwise strobe a code of one count every pass; the bench counts any code strobed with error low while the comparator is forced as a failure. In normal operation the comparator is always low in the first cycle of both phases, after ARM or INTEGRATE, so the codes are not changed.
 
 The reset test (benches/logic_reset.sv) drives every input, takes rst_n from unknown to low while the clock is stopped, holds it low for 8 cycles with the clock running and releases it, and then asserts it once more between clock edges in the middle of a run. It prints `unknown_outputs`, the number of the sequencer's 29 output bits that were X or Z at any sample in reset or in the 6 cycles after it.
 
