@@ -16,7 +16,7 @@ MISMATCH_SAMPLES := 10
 B ?= core_loop
 C ?= typical
 
-.PHONY: all rtl layout typ bench corners crossed core model logic datasheet check tests smoke pending clean
+.PHONY: all rtl layout typ bench corners crossed core model flow logic datasheet check tests smoke pending clean
 
 all: rtl layout
 
@@ -90,6 +90,11 @@ doc/core_bjt_layout.png: $(LAYOUT) layout/plot_layout.py
 
 model:
 	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
+
+# sequencer through the kit's stock OpenROAD flow at the slow and fast corners;
+# every output stays in build/flow
+flow:
+	SIGNOFF_DIR= bash scripts/flow.sh
 
 logic:
 	@echo "make logic: the sequencer's self-checking bench and its flow are not built yet (see signoff/pending)"; exit 1
