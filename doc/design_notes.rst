@@ -1539,3 +1539,28 @@ Core loop operating point with a separate pcas diode
    sink diode (xmpcb, xmpcn); not traced further. Fix: the diode was taken
    out (see the rotate shift above). Run: that CI run, and the core loop
    bench at the three corners by hand with each merged branch alone.
+
+Sequencer through the flow
+--------------------------
+
+The notes below come from runs of ``bash scripts/flow.sh`` by hand in
+build/flow, with the design configuration that commit b98d7d0 holds and
+earlier versions of the script. The flow itself routed and closed timing at
+the first run, so both failures were in reading its figures.
+
+Hold slack missing from the final report
+   Symptom: the first run routed with no violation and then stopped with
+   "no single hold slack" in 6_finish.rpt. Cause: in this OpenROAD,
+   report_worst_slack in the flow's final report prints the setup line
+   alone ("worst slack max 78.75"), and the worst hold slack goes only to
+   the step's metrics. Fix: both slacks are read from the metrics of the
+   final report (finish__timing__setup__ws and finish__timing__hold__ws in
+   6_report.json), which that step writes from both corners with the
+   derate in force. Run: the second and third runs.
+
+Metrics indented with tabs
+   Symptom: the second run stopped with "no single setup slack" in
+   6_report.json, although the file held both figures. Cause: the script's
+   pattern allowed spaces ahead of a key, and the file indents with tabs.
+   Fix: any white space is allowed there. Run: the third run, which printed
+   0 violations, 78.7538 ns of setup slack and 0.105835 ns of hold slack.

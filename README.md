@@ -92,7 +92,8 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
 | ptat_startup | within 1 % | -0.320 to +0.0063 % (largest at slow, 125 C, 3.0 V, 20 us after enable) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| model rows, logic rows | | not built yet | | |
+| flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 78.754 ns, 0.106 ns | slow and fast Liberty | by hand, see Logic through the flow |
+| model rows, logic bench rows | | not built yet | | |
 
 The spike and supply shifts are fractional (the count corrected by its residues), and they stay within 0.017 LSB at all nine points, far inside the specification's 1 LSB. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0047 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
@@ -103,6 +104,37 @@ Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples
 Crossed corners (`make crossed`, outside CI, schematic): each block's shortest bench at slow and 125 C, fast at 3.0 V and 125 C, level_up at ss, -40 C, 3.6 V with 1.08 V logic, and the passives crossed against the transistors at -40 and 125 C. Every case met its rows: phase margins of at least 77 deg, ptat_error_pct within 0.008 %, vce_max at most 1.207 V, and the level shifter switching both ways onto its rails. One case, the mismatch bench at ss with bcs passives and 125 C, first found no operating point in its closing transient and passed once the bench was mended. The table and the mend are in the design notes.
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
+
+## Logic through the flow
+
+The sequencer goes through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) from synthesis to the final report. scripts/flow.sh runs the flow's own Makefile up to `finish` with the design configuration in flow/ (config.mk, constraint.sdc and three small Tcl hooks) and reads its figures from the flow's reports. Under signoff it works in `$SIGNOFF_DIR`, and otherwise (`make flow`) in build/flow. WORK_HOME points there, so the results, logs, reports and objects of the run stay out of the repository and out of /opt, and each run starts with those folders empty. make runs without -j, and OpenROAD gets two threads.
+
+| Setting | Value | Why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog (typedef enum, always_ff) through its built-in read_slang |
+| CORNERS | slow fast | every OpenROAD step loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, so repair and the final report see both; synthesis maps to the typical library |
+| derate | `set_timing_derate -early 0.95 -late 1.05` in the SDC | the specification's 5 % on every cell and net delay |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock nets too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the mean clock arrival at the registers, which exists only once the tree is built; the hook sets `::clock_tree_built`, sources the SDC again (its path passed as GIMSLOPE_SDC, because the flow erases SDC_FILE before this step), then runs repair_timing and detailed placement |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair aims a little above zero |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | global routing keeps 30 % of every layer free, which leaves the detailed router room |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells, so the fill placed before detailed routing stays clean |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.60 | |
+
+The SDC puts a 100 ns clock on clk with a 0.75 ns input transition (the bench's 1 ns edge between the Liberty's 20 and 80 % points), 0.2 ns of setup and 0.05 ns of hold uncertainty, sg13g2_buf_4 as the driver of rst_n, enable, long_mode and cmp, and 10 fF on every output. Every port has 20 ns of maximum and 0 ns of minimum delay, counted from the mean clock arrival (`at_mean_arrival` of signoff's sdc.tcl). The four inputs are asynchronous to clk and each goes through a two-stage synchroniser, but their paths are still held to these budgets.
+
+The script prints three figures, which the flow rows of the specification read at the typical corner only, since the flow times its own two corners:
+
+| Figure | Limit | Value | Read from |
+|---|---|---|---|
+| route_violations | at most 0 | 0 | the last violation count of detailed routing (133, 86 and 60 in the first three iterations, 0 in the fourth) |
+| setup_slack_ns | at least 0 | 78.7538 | the final report's metrics, worst over both corners; rst_n into reset_sync[0] (recovery) at slow, set by the 20 ns input budget, and 95.31 ns for the worst register-to-register path (count[3] to sum[6], slow) |
+| hold_slack_ns | at least 0 | 0.105835 | the same metrics; the bias_en output at fast, after repair following the clock tree put in 8 hold buffers |
+
+Run: `signoff sim signoff/gimslope.toml flow --corner typical` by hand on commit b98d7d0, and `make flow` on the same commit gave the same three figures. They come from the routed block, with its wiring extracted by OpenRCX in the final report. Both corners use that one extraction with the platform's rules, so the slow corner is not timed with maximum RC here. The block has 654 cells (77 flip-flops, 25 clock buffers and 82 port and repair buffers) in a 37 795 um2 die, with the cells filling 39 % of the core.
+
+One run took 141 s of wall time on two cores. The step logs count 19 timed tool runs (2 of Yosys, 16 of OpenROAD and 1 of KLayout for the GDS), 116 s in the steps and 153 s of CPU, of which detailed routing took 82 s. Each OpenROAD step also starts a short, untimed OpenROAD run for its log header. The script prints the runs and times from the logs on a `flow:` line ahead of its figures. `make flow` on the same commit took 154 s.
 
 ## Use
 
@@ -119,6 +151,7 @@ On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 
 | `make check` | the test command: Tcl tests, the sequencer smoke test, the pending list, then `signoff run` on signoff/core.toml and signoff/gimslope.toml |
 | `make tests`, `make smoke`, `make pending` | the parts of `make check` on their own |
 | `make bench B=noise C=typical` | the noise estimate of the core, steering and comparator (no row uses it) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow at the slow and fast corners; outputs in build/flow, and the three figures on the last lines |
 | `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
 
 The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/core.toml` (the drawn core alone) and `signoff run signoff/gimslope.toml` (the converter), and fails if either fails. Only the last line of each run, SIGNOFF PASS, is a sign-off. While rows or parts are still open a run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
