@@ -16,7 +16,7 @@ MISMATCH_SAMPLES := 10
 B ?= core_loop
 C ?= typical
 
-.PHONY: all rtl layout typ bench corners crossed core model logic logic-bench datasheet check tests smoke pending clean
+.PHONY: all rtl layout typ bench corners crossed core model flow logic logic-bench datasheet check tests smoke pending clean
 
 all: rtl layout
 
@@ -111,6 +111,11 @@ model: rtl layout
 # the sequencer's self-checking bench around the model and its reset test, in Icarus
 logic-bench:
 	SIGNOFF_DIR=build/logic_bench IVERILOG=$(IVERILOG) bash scripts/logic_bench.sh
+
+# sequencer through the kit's stock OpenROAD flow at the slow and fast corners;
+# every output stays in build/flow
+flow:
+	SIGNOFF_DIR= bash scripts/flow.sh
 
 # the sequencer's self-checking bench and reset test, then the stock OpenROAD flow
 logic: logic-bench flow
