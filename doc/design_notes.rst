@@ -1602,3 +1602,47 @@ Metrics indented with tabs
    pattern allowed spaces ahead of a key, and the file indents with tabs.
    Fix: any white space is allowed there. Run: the third run, which printed
    0 violations, 78.7538 ns of setup slack and 0.105835 ns of hold slack.
+
+Model and its block runs
+------------------------
+
+The runs named here are benches/model_blocks.sp through scripts/model_blocks.tcl,
+by hand in scratch folders with signoff's header and netlist of the typical corner
+(extracted core), and ``signoff sim signoff/gimslope.toml model`` at each corner on
+scratch copies of the work tree.
+
+Operating points away from 3.3 V and 27 C
+   Symptom: a first version of the deck, with the supply and the temperature in
+   one two-dimensional DC sweep per configuration (the supply inner), took about
+   23 k Newton iterations a configuration and several minutes a run. A fresh
+   operating point at 3.0 V from the 3.3 V hints (``alter`` of the supply, then
+   ``op``) failed dynamic and true gmin stepping and took about 40 s before it
+   converged, and a two-dimensional sweep with the supply inner in 50 mV steps
+   and the temperature outer in 5 C steps needed gmin stepping four times in its
+   first 154 points (170 s). Cause: every jump of the supply or temperature back
+   to the start of an inner sweep starts Newton far from the solution, and the
+   solver then falls to gmin stepping, where the npn13G2 and rppd models of the
+   core spend their time; the circuit itself has one operating point there. Fix:
+   each configuration starts from an operating point at 27 C and 3.3 V with the
+   hints of the configuration before it, as in the mismatch bench, and every
+   other point is reached by a one-dimensional sweep from it in small steps: the
+   supply to 3.0 and to 3.6 V in 50 mV steps at 27 C, and the temperature from
+   20 C up to 125 C and down to -40 C in 5 C steps. No gmin stepping is left at
+   typical. The currents at the supply ends are therefore known at 27 C only,
+   and the model gives each current the same fractional change at every
+   temperature (8 ppm between 3.0 and 3.3 V for I_R at pointer 0, typical).
+
+Droop shift is a slow transient
+   Symptom: the mean of I_P into the held summing node rose by 0.113 % and I_R
+   by 0.042 % 0.5 to 1.5 us after droops of 100 mV, 2 ns began at every clock
+   edge (typical, 27 C), about 0.06 LSB of a 128-cycle code, against the convert
+   bench's spike shift of +0.0003 LSB at that point. Cause: the shift decays
+   over microseconds after the droops start: I_P was +0.043 % 4 to 5 us after
+   they started and +0.033 % 10 to 11 us after. A 20 pF capacitor on the held
+   summing node changed the first window to +0.080 % and +0.025 %, so the summing
+   node's impedance is not the cause. Fix: the deck runs the droops for 10 us
+   and reads the mean from 4 to 10 us after they start, the state of a long
+   code in which every pass carries droops. It does so at 27 C only, for cost,
+   and the model applies that fractional shift at every temperature. Why the
+   converter's own spike shift, read in the first drooped pass, is far smaller
+   than what this block run gives was not traced.

@@ -86,9 +86,19 @@ proc model::plusargs {table celsius supply droops} {
     set arguments {}
     set celsius [format %g $celsius]
     set supply [format %g $supply]
+    # Away from 3.3 V each current takes its own fractional change between
+    # 3.3 V and this supply at 27 C, where the block runs sweep the supply.
+    set nominal [format %g $model_blocks::nominal_supply]
+    set reference [format %g $model_blocks::supply_celsius]
     for {set unit 0} {$unit < 9} {incr unit} {
-        set ip($unit) [lookup $table [list ip $unit $celsius $supply]]
-        set ir($unit) [lookup $table [list ir $unit $celsius $supply]]
+        foreach quantity {ip ir} {
+            set value [lookup $table [list $quantity $unit $celsius $nominal]]
+            if {$supply ne $nominal} {
+                set value [expr {$value * [lookup $table [list $quantity $unit $reference $supply]] \
+                    / [lookup $table [list $quantity $unit $reference $nominal]]}]
+            }
+            set ${quantity}($unit) $value
+        }
         lappend arguments +ip$unit=$ip($unit) +ir$unit=$ir($unit)
     }
     set rotate [between $table {rotate} $celsius]

@@ -16,9 +16,9 @@ namespace eval temperature {
     variable k_r 0.6
     variable area_ratio 8.0
 
-    # fixed curvature correction (scripts/curvature.tcl writes these two lines)
-    variable vg0 1.17
-    variable curvature 3.0
+    # fixed curvature correction, written by scripts/curvature.tcl from the model bench's quiet codes at the typical corner
+    variable vg0 1.02493
+    variable curvature 1.7417
 
     variable boltzmann_over_q 8.617333262e-5
     variable kelvin 273.15
