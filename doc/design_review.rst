@@ -35,7 +35,7 @@ given.
        one-point trim cannot remove (2 to 6 C at 125 C).
      - Nine units, any of which can be Q1, and the role moves by one unit
        after every pass. The core has a select line per unit.
-     - ``model_error_mismatch`` (pending, model not built)
+     - ``model_error_mismatch`` (model bench, ten fixed-seed samples)
    * - 2
      - serious
      - Spike charge reaches the summing node on 2(N + M) edges, not 256. At
@@ -59,8 +59,9 @@ given.
        with mu equal to 0.1 % can differ by 2 LSB.
      - Converter benches print the fractional code (the count corrected by
        the residues the run measures). The model must run ARM and ZERO from
-       block data.
-     - the convert bench prints it; ``model_agreement`` (pending)
+       block data: the agreement bench gives it the reset level, the switch
+       steps and the comparator's trip level from benches/switching.sp.
+     - the convert bench prints it; ``model_agreement`` (agreement bench)
    * - 5
      - serious
      - With the core current near zero a cascode whose gate is held up lifts
@@ -105,14 +106,15 @@ given.
        125 C and 1.09 % with hbt wcs, against a 0.5 % budget, and it changes
        with the corner.
      - Base-current compensation in core_loop, and the measured share given
-       to the model at each corner.
-     - the compensation in core_loop; ``model_error`` (pending)
+       to the model at each corner: the model's I_P and I_R are the block
+       runs' currents, base current included.
+     - the compensation in core_loop; ``model_error`` (model bench)
    * - 11
      - moderate
      - The CI budget rested on an unmeasured converter run time.
      - The run time of one typical convert run and of one spiked fast run are
        measured and recorded.
-     - README, CPU time section; ``ci_time`` (pending)
+     - README, CPU time section (CI run times and counts)
    * - 12
      - minor
      - SETTLE counted only from enable, the comparator had no enable, and the
@@ -128,8 +130,11 @@ given.
        2.6 C, yet every row can pass.
      - The model must apply the convert bench's fractional spike and supply
        shifts to every pass, after a quiet trim at nominal supply, before the
-       temperature error is taken.
-     - ``model_error`` (pending, model not built)
+       temperature error is taken. It applies the shifts of its own block
+       runs (the same corner, 27 C) to every pass, and reads every code after
+       a quiet trim at 3.3 V; the convert bench's shifts come from another
+       bench of the same run, which a command bench cannot wait for.
+     - ``model_error`` (model bench: droops and both supply ends)
    * - 14
      - serious
      - Core settling after a pointer step was never measured. A 4 us time
@@ -161,7 +166,7 @@ given.
        at reltol 5e-4 with a 5 ns step limit and an abstol of 0.1 nA (design
        notes): 24.3 k time points and 79 k iterations at typical and 27 C.
        The counts are printed by every converter run.
-     - run counts and CI time in the README; ``ci_time`` (pending)
+     - run counts and CI time in the README, CPU time section
    * - R3
      - moderate
      - The base-current replica's VCE reached 1.476 V at slow and -40 C.
@@ -238,7 +243,9 @@ given.
        block run with the real pointer step. Since R15's fix the core
        settles within ROTATE (rotate_error_pct within 0.004 %), so what the
        model takes is small.
-     - ``model_error`` (pending, model not built); ``rotate_shift``
+     - ``rotate_error_pct`` (startup bench); ``rotate_shift``. The model
+       bench takes no settling error, because no block run of it measures one;
+       the model has the term.
    * - R11
      - moderate
      - No figure stated the converter's noise.
@@ -258,8 +265,13 @@ given.
        fast and 125 C after a trim that shifts VBE in proportion to absolute
        temperature, so something besides the VBE spread moves the ratio there.
      - The model's trim takes that form, and the remaining error is traced
-       to its block before the model is called done.
-     - ``model_error`` (pending, model not built)
+       to its block before the model is called done. By hand the model read
+       +1.35 C at fast and 125 C, +0.62 C at 110 C: in the block runs I_P/T
+       rises by 0.36 % from 110 to 125 C at fast, where it stays within
+       0.07 % at typical, and I_R stops falling, so an extra current that
+       grows like a leakage reaches both copies in the core and steering. The
+       device that carries it was not found.
+     - ``model_error`` (model bench)
    * - V1
      - serious
      - Every code but the first follows a ROTATE, and no row compared a pass

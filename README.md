@@ -107,6 +107,25 @@ Crossed corners (`make crossed`, outside CI, schematic): each block's shortest b
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 
+## Model
+
+The real-number model (rtl/gimslope_model.sv) stands for the analog part and is driven by the sequencer RTL exactly as the transistors are. It holds the charge balance on the integrating capacitor: the capacitor voltage falls at I_P/C while int_en steers I_P to the summing node and rises at I_R/C while ref_en steers I_R there, with the I_P and I_R of the unit that the pointer names. The comparator trips when that voltage crosses its threshold, after its delay. Each switch event leaves a step on the capacitor, and with droops every clock edge adds the charge of the mean current shift over the half period before it. The pass after a pointer step can carry a fractional error of I_P for the core's settling. Every figure arrives as a plusarg, so one image serves every corner, temperature and sample.
+
+| Figure | From | Used by |
+|---|---|---|
+| I_P and I_R at each of the nine pointer positions, 13 temperatures from -40 to 125 C, 3.3 V | benches/model_blocks.sp: core_bjt (extracted), core_loop and steering with their level shifters, the summing node held at 1.8 V | model, agreement |
+| their fractional change at 3.0 and 3.6 V | the same, supply swept at 27 C | model |
+| mean I_P and I_R shift under 100 mV, 2 ns droops at every clock edge | the same, pointer 0, 27 C, 4 to 10 us after the droops start | model |
+| capacitor voltage steps at each switch event, the comparator's trip level and the capacitor | benches/switching.sp: the analog top with its controls at fixed times, at the corner's temperature | agreement |
+
+The model bench (`signoff sim signoff/gimslope.toml model --corner slow`, or `make model` for every corner and the mismatch samples) runs the block deck once, then the model in long mode for one 4096-cycle code at each temperature: quiet at 3.3 V, with droops at 3.3 V, and quiet at 3.0 and 3.6 V. Each code is the sum of 32 passes over pointer positions 0 to 8 three times and 0 to 4, as on silicon. scripts/temperature.tcl trims on the quiet 27 C code and reads every code as a temperature, and the bench prints temp_error_c, the reading minus the true temperature, for all 52 codes, with the table in model.csv in its run folder.
+
+The conversion solves VBE(T) = VG0 - (VG0 - VBE0) T/T0 - c (kT/q) ln(T/T0) = x (kT/q) ln 8 for T, where x = 12 (1/mu - 0.6) is VBE/dVBE from the design's ratios and mu is the code over the cycles. The trim reads VBE0 at 27 C from the die's own code. VG0 and c are fixed for every die: scripts/curvature.tcl fits them to the quiet codes of the typical corner's model run (VG0 = 1.02493 V, c = 1.7417) and writes them into scripts/temperature.tcl. The fitted VG0 is well below silicon's band gap because it also absorbs what the design ratios leave out of x (the VBE copy's gain, the base-current compensation). So the typical corner's error shows only what two constants cannot follow, and the slow and fast corners and the mismatch samples are the test of the converter. With the physical constants (VG0 = 1.17 V, c = 3) the typical corner read -17.7 C at 125 C.
+
+The agreement bench runs the converter's first 128-cycle code on transistors (benches/agreement.sp, the convert bench's power-up and first pass) and the model's first code from the block data of the same corner, at the corner's own temperature and supply. ARM and ZERO come from the switching bench: the reset level, the switch steps and the comparator's trip level at the slope of I_R, so the model starts its first pass from the same residue as the transistors. It prints code_difference_lsb, model minus transistors, and the difference of the two current ratios.
+
+What the model leaves out: the model bench gives the comparator no offset and the switches no steps, because a long code starts from one ZERO and every pass starts where the last stopped, so they move a 4096-cycle code by well under a count; the agreement bench, where they matter, measures them. The pass after a pointer step carries no settling error in the model bench, since no block run measures it there; the startup bench bounds it within 0.004 % of I_P (CI run), which moves a 4096-cycle code by at most 0.1 count. The supply and droop shifts come from 27 C and are applied at every temperature (design notes, model and its block runs).
+
 ## Logic through the flow
 
 The sequencer goes through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) from synthesis to the final report. scripts/flow.sh runs the flow's own Makefile up to `finish` with the design configuration in flow/ (config.mk, constraint.sdc and three small Tcl hooks) and reads its figures from the flow's reports. Under signoff it works in `$SIGNOFF_DIR`, and otherwise (`make flow`) in build/flow. WORK_HOME points there, so the results, logs, reports and objects of the run stay out of the repository and out of /opt, and each run starts with those folders empty. make runs without -j, and OpenROAD gets two threads.
@@ -140,7 +159,7 @@ One run took 141 s of wall time on two cores. The step logs count 19 timed tool 
 
 ## Use
 
-On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout):
+On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, and OpenROAD-flow-scripts under `FLOW_HOME`; `make datasheet` installs Debian's gnuplot-nox if gnuplot is missing):
 
 | Command | What it does |
 |---|---|
@@ -155,7 +174,14 @@ On a fresh machine of this project's kind (IHP SG13G2 under `PDK_ROOT`, ngspice 
 | `make logic-bench` | the sequencer's self-checking bench around the model and its reset test, in Icarus; logs in build/logic_bench |
 | `make bench B=noise C=typical` | the noise estimate of the core, steering and comparator (no row uses it) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow at the slow and fast corners; outputs in build/flow, and the three figures on the last lines |
-| `make model`, `make logic`, `make datasheet` | not built yet; each stops with a message |
+| `make bench B=model C=slow` | the model bench at one corner: block runs, 52 model codes, trim and temperature errors |
+| `make bench B=agreement C=typical` | the converter's first code on transistors against the model's at the corner's temperature |
+| `make model` | the model bench at every corner, then with 10 fixed-seed mismatch samples at typical; logs and each run's model.csv in build/model |
+| `make logic` | `make logic-bench`, then `make flow` |
+| `make datasheet` | doc/datasheet.rst and its plots from the spec folder of the last `make check` (`SPEC=`), naming the run given in `RUN=` |
+| `tclsh scripts/temperature.tcl -cycles 4096 TRIM_CODE CODE ...` | temperatures of codes, trimmed on the code read at 27 C (`-at` for another trim temperature) |
+| `tclsh scripts/curvature.tcl MODEL_CSV --write` | fits VG0 and c of the conversion to a model run's quiet codes and writes them into scripts/temperature.tcl |
+| `make clean` | removes build/ |
 
 The project needs `signoff`, the sign-off command installed on these machines. `make check` ends with `signoff run signoff/core.toml` (the drawn core alone) and `signoff run signoff/gimslope.toml` (the converter), and fails if either fails. Only the last line of each run, SIGNOFF PASS, is a sign-off. While rows or parts are still open a run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make check` prints.
 
@@ -173,6 +199,10 @@ The transistor benches are plain ngspice decks in benches/. The convert deck run
 | mismatch | core and steering at each of the nine pointer positions | mu_pos0 to mu_pos8, mu_mean |
 | level_up | one level shifter driven by a kit buffer into its switch load | rise and fall delays |
 | noise | core and steering into a held summing node, and the comparator at its trip point, in .noise | current and comparator noise, code_noise_128_lsb, code_noise_4096_lsb (an estimate) |
+| model | block runs (benches/model_blocks.sp), then the model and the sequencer RTL in Icarus, 52 long codes, trim and reading in Tcl | temp_error_c for each temperature and condition, blocks_iterations |
+| agreement | the block runs, benches/switching.sp (the analog top with its controls at fixed times) and the converter's first pass on transistors (benches/agreement.sp) | code_difference_lsb, both codes, both current ratios, the switching figures |
+| logic | the sequencer around the model in Icarus, and a reset test | failures, checks, unknown_outputs |
+| flow | the sequencer through the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
 
 The code error is the count minus 128 times the ratio of the two currents of the same run, taken from the slopes of the voltage across the integrating capacitor (vint minus sum) in INTEGRATE and DEINTEGRATE. The fractional code is the count corrected by the start and end residues, both read in a deintegrating phase. The settle figures give how far the voltage across R1, vcm and the integrator's bias are from their final values at the end of SETTLE, in %. vcm and the bias follow the integrator's swing once it runs, so their final value is extrapolated from the last 3.2 us of SETTLE.
 
