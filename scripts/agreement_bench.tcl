@@ -35,8 +35,8 @@ proc agreement::main {} {
     set blocks [file join $folder blocks]
     file mkdir $blocks
     set table [model::block_table [model_blocks::run $blocks]]
-    set ip [model::lookup $table [list ip 0 [format %g $celsius] [format %g $supply]]]
-    set ir [model::lookup $table [list ir 0 [format %g $celsius] [format %g $supply]]]
+    set ip [model::current $table ip 0 $celsius $supply]
+    set ir [model::current $table ir 0 $celsius $supply]
 
     # ARM and ZERO: the integrator's steps and the comparator's trip level,
     # and the capacitor that turns I_P into the slope of the same run

@@ -106,12 +106,13 @@ proc datasheet::plot_error {runs folder png} {
             lappend plots "'$path' using 1:2 with linespoints lw 2 title '$run'"
         }
     }
-    gnuplot "set terminal pngcairo size 720,420 font ',10'
+    gnuplot "set terminal pngcairo size 720,420 font ',10' noenhanced
 set output '$png'
 set xlabel 'temperature (C)'
 set ylabel 'trimmed error (C)'
 set grid
 set key top left
+set xrange \[-40:125\]
 set yrange \[-3.5:3.5\]
 set arrow from -40,3 to 125,3 nohead dt 2 lc rgb 'red'
 set arrow from -40,-3 to 125,-3 nohead dt 2 lc rgb 'red'
@@ -132,7 +133,7 @@ proc datasheet::plot_code {runs folder png} {
         write_data $path $data
         lappend plots "'$path' using 1:2 with linespoints lw 2 title '$corner'"
     }
-    gnuplot "set terminal pngcairo size 720,420 font ',10'
+    gnuplot "set terminal pngcairo size 720,420 font ',10' noenhanced
 set output '$png'
 set xlabel 'temperature (C)'
 set ylabel '4096-cycle code'
@@ -167,15 +168,14 @@ proc datasheet::plot_shifts {runs folder png} {
     }
     set path [file join $folder shifts.dat]
     write_data $path $data
-    gnuplot "set terminal pngcairo size 720,420 font ',10'
+    gnuplot "set terminal pngcairo size 720,420 font ',10' noenhanced
 set output '$png'
-set ylabel 'code shift (LSB, 128 cycles)'
+set ylabel 'code shift, LSB of a 128-cycle code (limit 1 LSB)'
 set grid y
 set key top right
 set style data histograms
 set style fill solid 0.8
 set xtics rotate by -30
-set yrange \[-1.1:1.1\]
 plot '$path' using 3:xtic(2) title 'droops at every edge', '' using 4 title '3.6 V minus 3.0 V'"
 }
 
@@ -191,19 +191,19 @@ proc datasheet::plot_transient {spec folder png} {
     }
     set path [file join $folder transient.dat]
     write_data $path $data
-    gnuplot "set terminal pngcairo size 720,420 font ',10'
+    gnuplot "set terminal pngcairo size 720,420 font ',10' noenhanced
 set output '$png'
 set xlabel 'time (us)'
 set ylabel 'vcap (V)'
 set y2label 'control (V)'
 set ytics nomirror
 set y2tics
-set y2range \[-0.1:5\]
+set y2range \[-0.1:3.2\]
 set grid
 set key bottom right
 plot '$path' using 1:2 with lines lw 2 title 'vcap', \\
     '' using 1:3 axes x1y2 with lines title 'int_en', \\
-    '' using 1:4 axes x1y2 with lines title 'ref_en'"
+    '' using 1:(\$4 + 1.5) axes x1y2 with lines title 'ref_en (drawn 1.5 V up)'"
 }
 
 # signoff's table of rows, as reStructuredText

@@ -81,24 +81,30 @@ proc model::between {table name celsius} {
     return [lindex $points end 1]
 }
 
+# One current at a temperature and supply. Away from 3.3 V it takes its own
+# fractional change between 3.3 V and that supply at 27 C, where the block
+# runs sweep the supply.
+proc model::current {table quantity unit celsius supply} {
+    set celsius [format %g $celsius]
+    set supply [format %g $supply]
+    set nominal [format %g $model_blocks::nominal_supply]
+    set reference [format %g $model_blocks::supply_celsius]
+    set value [lookup $table [list $quantity $unit $celsius $nominal]]
+    if {$supply ne $nominal} {
+        set value [expr {$value * [lookup $table [list $quantity $unit $reference $supply]] \
+            / [lookup $table [list $quantity $unit $reference $nominal]]}]
+    }
+    return $value
+}
+
 # Plusargs of the model at one temperature and supply
 proc model::plusargs {table celsius supply droops} {
     set arguments {}
     set celsius [format %g $celsius]
     set supply [format %g $supply]
-    # Away from 3.3 V each current takes its own fractional change between
-    # 3.3 V and this supply at 27 C, where the block runs sweep the supply.
-    set nominal [format %g $model_blocks::nominal_supply]
-    set reference [format %g $model_blocks::supply_celsius]
     for {set unit 0} {$unit < 9} {incr unit} {
-        foreach quantity {ip ir} {
-            set value [lookup $table [list $quantity $unit $celsius $nominal]]
-            if {$supply ne $nominal} {
-                set value [expr {$value * [lookup $table [list $quantity $unit $reference $supply]] \
-                    / [lookup $table [list $quantity $unit $reference $nominal]]}]
-            }
-            set ${quantity}($unit) $value
-        }
+        set ip($unit) [current $table ip $unit $celsius $supply]
+        set ir($unit) [current $table ir $unit $celsius $supply]
         lappend arguments +ip$unit=$ip($unit) +ir$unit=$ir($unit)
     }
     set rotate [between $table {rotate} $celsius]

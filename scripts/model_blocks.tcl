@@ -128,13 +128,15 @@ proc model_blocks::run {folder} {
     write_deck $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b blocks.sp > blocks.log 2>@1}]
+    # ngspice's notes go to stderr and can land inside a data line, so they
+    # go to a file of their own
+    set status [catch {exec ngspice -b blocks.sp > blocks.log 2> blocks.err}]
     cd $here
     set channel [open [file join $folder blocks.log] r]
     set text [read $channel]
     close $channel
     if {$status} {
-        error "ngspice stopped in the block runs, see [file join $folder blocks.log]"
+        error "ngspice stopped in the block runs, see [file join $folder blocks.log] and blocks.err"
     }
     set data [parse $text]
     puts "blocks_iterations = [iterations $text]"
