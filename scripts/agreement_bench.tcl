@@ -28,9 +28,9 @@ proc agreement::transistor_pass {folder} {
 }
 
 proc agreement::main {} {
-    set folder [model::setting SIGNOFF_DIR]
-    set celsius [model::setting SIGNOFF_TEMP]
-    set supply [model::setting SIGNOFF_VDD]
+    set folder [decks::setting SIGNOFF_DIR]
+    set celsius [decks::setting SIGNOFF_TEMP]
+    set supply [decks::setting SIGNOFF_VDD]
 
     set blocks [file join $folder blocks]
     file mkdir $blocks

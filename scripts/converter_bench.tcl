@@ -1,5 +1,7 @@
 # Convert bench: one whole-converter ngspice run from benches/convert.sp, then its figures
 
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+
 namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # A run that ngspice stops with "timestep too small" is run once more at
@@ -9,18 +11,9 @@ namespace eval converter {
     variable retry_reltol 5e-5
 }
 
-proc converter::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-# The run deck: our own title, signoff's header and netlist, the kit's
-# buffers (a command bench's netlist has none), then the bench deck without
-# its title line. ngspice lowercases d_cosim's image path, so the folder
-# holds a copy of the image under the lowercased name.
+# The run deck (decks::write) with the kit's buffers. ngspice lowercases
+# d_cosim's image path, so the folder holds a copy of the image under the
+# lowercased name.
 proc converter::write_deck {bench folder reltol} {
     variable root
 
@@ -34,23 +27,12 @@ proc converter::write_deck {bench folder reltol} {
     file mkdir [file dirname $copy]
     file copy -force [file join $root $image] $copy
 
-    set channel [open [file join $root benches $bench.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set stdcells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice \
-        sg13g2_stdcell.spice]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel "Gimslope $bench bench at [setting SIGNOFF_CORNER], [setting SIGNOFF_TEMP] C"
-    puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include $stdcells"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts $channel [join [lrange $lines 1 end] \n]
+    set extra {}
     if {$reltol ne ""} {
-        puts $channel "* second run after a solver stall"
-        puts $channel ".options reltol=$reltol"
+        set extra [list "* second run after a solver stall" ".options reltol=$reltol"]
     }
-    close $channel
+    decks::write $bench [file join $folder run.sp] \
+        "Gimslope $bench bench at [decks::setting SIGNOFF_CORNER], [decks::setting SIGNOFF_TEMP] C" 1 $extra
 }
 
 # One ngspice run in the folder. Returns the time of a solver stall, or ""
@@ -82,7 +64,7 @@ proc converter::main {arguments} {
         error "usage: converter_bench.tcl"
     }
     set bench convert
-    set folder [setting SIGNOFF_DIR]
+    set folder [decks::setting SIGNOFF_DIR]
 
     write_deck $bench $folder ""
     set stall [run $folder]

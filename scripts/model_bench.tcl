@@ -18,14 +18,6 @@ namespace eval model {
     variable cycles 4096
 }
 
-proc model::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 # Block data under numeric keys, so that 3.0 and 3 name the same supply
 proc model::block_table {data} {
     set table [dict create]
@@ -154,7 +146,7 @@ proc model::main {} {
     variable conditions
     variable cycles
 
-    set folder [setting SIGNOFF_DIR]
+    set folder [decks::setting SIGNOFF_DIR]
     set table [block_table [model_blocks::run $folder]]
     set image [compile $folder]
 

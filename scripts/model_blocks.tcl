@@ -1,7 +1,8 @@
 # Block runs for the model: benches/model_blocks.sp in one ngspice run, and its data lines
 
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+
 namespace eval model_blocks {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable temperatures {-40 -25 -10 5 20 27 35 50 65 80 95 110 125}
     # every temperature at the nominal supply, and the supply ends at this one
     variable nominal_supply 3.3
@@ -9,25 +10,9 @@ namespace eval model_blocks {
     variable supply_celsius 27
 }
 
-proc model_blocks::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc model_blocks::write_deck {folder} {
-    variable root
-    set channel [open [file join $root benches model_blocks.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set channel [open [file join $folder blocks.sp] w]
-    puts $channel "Gimslope model block runs at [setting SIGNOFF_CORNER]"
-    puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
+    decks::write model_blocks [file join $folder blocks.sp] \
+        "Gimslope model block runs at [decks::setting SIGNOFF_CORNER]"
 }
 
 proc model_blocks::number {text line} {

@@ -1,9 +1,9 @@
 # Switching bench: the integrator's voltage steps at each switch event and the comparator's trip level
 
 source [file join [file dirname [file normalize [info script]]] dualslope.tcl]
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 namespace eval switching {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     # edges of benches/switching.sp: ARM, ZERO, INTEGRATE, DEINTEGRATE, ROTATE, INTEGRATE, end
     variable edges {27.2e-6 28.8e-6 31.8e-6 34.8e-6 37.8e-6 41.0e-6 44.0e-6}
     # fit windows start this long after an edge, or after the comparator trips,
@@ -12,28 +12,9 @@ namespace eval switching {
     variable before_edge 0.05e-6
 }
 
-proc switching::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc switching::write_deck {folder} {
-    variable root
-    set channel [open [file join $root benches switching.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set stdcells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice \
-        sg13g2_stdcell.spice]
-    set channel [open [file join $folder switching.sp] w]
-    puts $channel "Gimslope switching bench at [setting SIGNOFF_CORNER], [setting SIGNOFF_TEMP] C"
-    puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include $stdcells"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
+    decks::write switching [file join $folder switching.sp] \
+        "Gimslope switching bench at [decks::setting SIGNOFF_CORNER], [decks::setting SIGNOFF_TEMP] C" 1
 }
 
 # Line through vcap in a window, as {slope offset}
