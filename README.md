@@ -98,7 +98,7 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | model_error | within 3 C | model: -0.19 to +0.31 C (typical), -0.21 to +0.03 C (slow), -0.06 to +1.35 C (fast, largest at 125 C), over 13 temperatures, quiet, with droops and at 3.0 and 3.6 V | all three | by hand, `signoff sim signoff/gimslope.toml model --corner C --samples 0` on the files of commit d903547 (the slow and fast errors read again with the constants written from the typical run) |
 | model_error_mismatch | within 3 C | model: -0.81 to +1.23 C over 9 of 10 fixed-seed samples; sample 5 stopped on an ngspice note inside a data line, since fixed | typical | by hand, the same with `--samples 10` |
 | model_error_stretch | within 1.5 C (stretch) | model: met at every corner and in the 9 samples | all three | same |
-| model_agreement | within 1 LSB | 0, 0, 0 LSB (codes 80, 61, 107 on both; model I_P/I_R within 0.0041 % of the transistors') | typical 27 C, slow -40 C, fast 125 C | by hand, `signoff sim signoff/gimslope.toml agreement` on the scripts of commit 07c0f0b |
+| model_agreement | within 1 LSB | 0, 0, 0 LSB (codes 80, 61, 107 on both; model I_P/I_R within 0.0041 % of the transistors') | typical 27 C, slow -40 C, fast 125 C | by hand, `signoff sim signoff/gimslope.toml agreement --corner C` on the files of commit cb930b8 (typical on those of d903547, which read the same currents there) |
 
 The spike and supply shifts are fractional (the count corrected by its residues), and they stay within 0.017 LSB at all nine points, far inside the specification's 1 LSB. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0047 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
