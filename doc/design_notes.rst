@@ -1646,3 +1646,42 @@ Droop shift is a slow transient
    and the model applies that fractional shift at every temperature. Why the
    converter's own spike shift, read in the first drooped pass, is far smaller
    than what this block run gives was not traced.
+
+An ngspice note inside a data line
+   Symptom: one of ten mismatch samples of the model bench at typical stopped
+   with "block line 'block current ip 6 50 3.3 1.Note: Starting dynamic gmin
+   stepping' does not parse". Cause: the block runs wrote ngspice's stdout and
+   stderr into one file, and a note on stderr landed inside a line of data.
+   The reader refused the line, as it must. Fix: stderr goes to blocks.err.
+   Run: ``signoff sim signoff/gimslope.toml model --corner typical --samples
+   10`` on the files of commit d903547.
+
+Conversion constants
+   Symptom: with the band gap and curvature of silicon (VG0 = 1.17 V, c = 3)
+   the typical corner's model read -17.7 C at 125 C and +7.6 C at -40 C after
+   the trim. Cause: x = 12 (1/mu - 0.6) is VBE/dVBE only as far as the
+   design's ratios go; the VBE copy's gain and the base-current compensation
+   make it a few per cent off, a gain error that the one-point trim cannot
+   remove and that reads like a wrong VG0. Fix: scripts/curvature.tcl fits VG0
+   and c to the typical corner's quiet codes (1.02493 V and 1.7417), which left
+   -0.19 to +0.31 C at typical, and the same constants gave -0.21 to +0.03 C at
+   slow and -0.06 to +1.35 C at fast. Run: the model bench at each corner with
+   ``--samples 0``, on the files of commit d903547, read again with the fitted
+   constants.
+
+Agreement bench at the supply ends
+   Symptom: the agreement bench stopped at slow and fast with "the block runs
+   gave no ip 0 -40 3". Cause: it looked up the current at the corner's own
+   supply, which the block runs give at 27 C only. Fix: it takes the current
+   through the same procedure as the model bench, which applies the supply
+   change at 27 C. Then model and transistors gave the same first code at every
+   corner (80, 61, 107). Run: ``signoff sim signoff/gimslope.toml agreement
+   --corner C`` at each corner.
+
+The model's circuit fault
+   tests/faults/ip_mirror_unit_missing.patch draws the I_P mirror device four
+   units wide instead of five. The model bench at typical then read -12.2 to
+   +34.5 C, against the 3 C of model_error. Run: ``signoff sim
+   signoff/gimslope.toml model --corner typical --samples 0`` on a scratch
+   copy of commit 0a70064 with the patch applied. The slow and fast corners
+   were not run by hand.
