@@ -157,7 +157,7 @@ let idd = -vsupply#branch
 let r1 = v(xconverter.xanalog.e_q2)
 let vcm = v(xconverter.xanalog.vcm)
 let ibias = v(xconverter.xanalog.ibias_int)
-wrdata convert.dat vcap int_en ref_en valid idd r1 vcm ibias vdd
+wrdata convert.dat vcap int_en ref_en valid error idd r1 vcm ibias vdd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 echo converter run finished
 .endc

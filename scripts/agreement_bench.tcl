@@ -13,6 +13,9 @@ namespace eval agreement {}
 proc agreement::transistor_pass {folder} {
     converter::write_deck agreement $folder ""
     set stall [converter::run $folder]
+    if {$stall eq "error"} {
+        error "the sequencer raised error before the first code"
+    }
     if {$stall ne ""} {
         file rename -force [file join $folder run.log] [file join $folder run.stalled.log]
         puts "stalled: the run stopped with timestep too small at $stall s;\

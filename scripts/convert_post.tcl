@@ -209,6 +209,16 @@ proc convert::main {arguments} {
 
     set table [dualslope::read_table [file join $folder convert.dat]]
 
+    # error must never rise in a run that makes codes
+    set times [dualslope::column $table time]
+    set levels [dualslope::column $table error]
+    set high [expr {[lindex [lsort -real [dualslope::column $table valid]] end] / 2.0}]
+    set rises [llength [dualslope::edges $times $levels $high rise]]
+    if {[lindex $levels 0] >= $high} {
+        incr rises
+    }
+    puts "sequencer_errors = $rises"
+
     # first pass: the code, its error and the settling before it
     set first [dualslope::read_pass $table]
     dualslope::print_figures [dualslope::pass_figures $first]

@@ -35,8 +35,9 @@ proc converter::write_deck {bench folder reltol} {
         "Gimslope $bench bench at [decks::setting SIGNOFF_CORNER], [decks::setting SIGNOFF_TEMP] C" 1 $extra
 }
 
-# One ngspice run in the folder. Returns the time of a solver stall, or ""
-# for a run that reached its end.
+# One ngspice run in the folder. Returns the time of a solver stall, "error"
+# for a run that the sequencer's error stopped, or "" for a run that reached
+# its end.
 proc converter::run {folder} {
     set here [pwd]
     cd $folder
@@ -46,7 +47,7 @@ proc converter::run {folder} {
     set text [read $channel]
     close $channel
     if {[regexp -line {^converter raised error} $text]} {
-        error "the sequencer raised error before the first code, see [file join $folder run.log]"
+        return error
     }
     if {[regexp {Timestep too small; time = ([-+0-9.eE]+)} $text -> time]} {
         return $time
@@ -68,6 +69,13 @@ proc converter::main {arguments} {
 
     write_deck $bench $folder ""
     set stall [run $folder]
+    # A phase that reached its limit before the first code leaves no pass to
+    # read, and the count of errors is the one figure of the run.
+    if {$stall eq "error"} {
+        puts "error rose before the first code, see [file join $folder run.log]"
+        puts "sequencer_errors = 1"
+        return
+    }
     if {$stall ne ""} {
         file rename -force [file join $folder run.log] [file join $folder run.stalled.log]
         puts "stalled: the run stopped with timestep too small at $stall s;\
