@@ -1685,3 +1685,18 @@ The model's circuit fault
    signoff/gimslope.toml model --corner typical --samples 0`` on a scratch
    copy of commit 0a70064 with the patch applied. The slow and fast corners
    were not run by hand.
+
+The comparator fault after the stuck-high fix
+   Symptom: the clean-clone CI run of commit 36ac863 met all 19 rows but
+   failed the faults check: with the comparator's inputs swapped, "no item of
+   spec:code_typical went from pass to fail", because the convert bench had
+   given no value at all. Cause: since ZERO ends only on a comparator seen low
+   in the same phase, the swapped comparator runs ZERO into its limit and the
+   sequencer raises error before the first code, so no pass is left to read,
+   and signoff counts a row without a value as an error, not as a caught
+   fault. Fix: the convert bench prints sequencer_errors, the rises of error in
+   its run (1 and nothing else when error rises before the first code), and the
+   project's own row sequencer_errors holds it at zero at every point; the
+   fault now names that row. Run: that CI run, then ``signoff sim
+   signoff/gimslope.toml convert --corner typical --at temp=27`` on a scratch
+   copy of commit 81e0857 with the patch, which missed the row with 1.
