@@ -1700,3 +1700,31 @@ The comparator fault after the stuck-high fix
    fault now names that row. Run: that CI run, then ``signoff sim
    signoff/gimslope.toml convert --corner typical --at temp=27`` on a scratch
    copy of commit 81e0857 with the patch, which missed the row with 1.
+
+Findings of a second block deck that was not merged
+   A second deck for the model's block runs was written in its own branch
+   (h_blocks, commit 0aef2b5, not merged, since the model bench's deck above
+   was in CI first). Its runs, ``signoff sim`` of that branch's model_blocks
+   bench at each corner and with two mismatch samples at typical, found three
+   things that concern the design and the deck kept here:
+
+   - With mismatch the core does not settle within ROTATE. Unit 1's I_P
+     differs from unit 0's by 2.0 % in sample 1 and by 6.2 % in sample 2,
+     and the mean of I_P over the INTEGRATE window after the pointer step
+     was off by +0.015 to +0.022 % (sample 1) and +0.041 to +0.053 %
+     (sample 2) from its settled value at -40, 27 and 125 C, against the
+     project's 0.01 %. ptat_gate settles with a time constant near 1.4 us
+     and ROTATE is 3.2 us. rotate_error_pct and rotate_shift are judged
+     without mismatch, so no row sees it (signoff/pending, rotate_mismatch).
+     The model bench gives the pass after a pointer step no settling error.
+   - The droop shift of I_P is not converged at the header's tolerances: at
+     pointer 0 and 27 C it was +0.055 % with Gear at reltol 1e-4, +0.020 % at
+     1e-5 and +0.007 % at 1e-6. The model bench's droop run uses the header's
+     tolerance, so its droop shift is mostly numerical error; it moved the
+     model's readings with droops by at most 0.1 C (signoff/pending,
+     model_droop). A converged run costs about 1.3 CPU s a drooped clock
+     period.
+   - Fresh operating points above about 100 C went to NaN from the
+     substrate node inside the kit's npn13G2 until it was given a nodeset of
+     0 V; the deck kept here reaches those temperatures by sweeps and never
+     solves a fresh point there.
