@@ -1721,7 +1721,8 @@ Findings of a second block deck that was not merged
      pointer 0 and 27 C it was +0.055 % with Gear at reltol 1e-4, +0.020 % at
      1e-5 and +0.007 % at 1e-6. The model bench's droop run uses the header's
      tolerance, so its droop shift is mostly numerical error; it moved the
-     model's readings with droops by at most 0.1 C (signoff/pending,
+     model's readings with droops by at most 0.12 C, two counts (CI run of
+     commit 36ac863; signoff/pending,
      model_droop). A converged run costs about 1.3 CPU s a drooped clock
      period.
    - Fresh operating points above about 100 C went to NaN from the
