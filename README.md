@@ -71,7 +71,7 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make core`); the GD
 
 ## Results
 
-The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. The logic rows come from the sequencer RTL in Icarus around the real-number model, with the bench's own currents, and the model rows from the model with the block runs of their corner (the Model section); they say so. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 245911d: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
+The figures below come from transistor simulation with core_bjt drawn and extracted (its wiring capacitance from the layout) and every other block as a schematic with junction areas and estimated wire loads. The logic rows come from the sequencer RTL in Icarus around the real-number model, with the bench's own currents, and the model rows from the model with the block runs of their corner (the Model section); they say so. "CI run" is `make check` inside `.ci/run` on a clean clone of commit 81e0857: `signoff run signoff/core.toml` for the core_phase_margin row of the drawn core, and `signoff run signoff/gimslope.toml` for the converter's rows; the transistor figures of that run are those of the CI run of commit 245911d, on the same cells and decks. "By hand" runs are the decks of benches/ run through `signoff sim` on the same cells, as named.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -92,13 +92,14 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
 | ptat_startup | within 1 % | -0.320 to +0.0063 % (largest at slow, 125 C, 3.0 V, 20 us after enable) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
-| logic_bench | at most 0 failures | 0 failures in 3546 checks | none (RTL) | `signoff sim signoff/gimslope.toml logic --corner typical` by hand on commit 538763e |
-| logic_reset | at most 0 unknown outputs | 0 of the 29 output bits | none (RTL) | same |
-| flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 78.754 ns, 0.106 ns | slow and fast Liberty | by hand, see Logic through the flow |
-| model_error | within 3 C | model: -0.19 to +0.31 C (typical), -0.21 to +0.03 C (slow), -0.06 to +1.35 C (fast, largest at 125 C), over 13 temperatures, quiet, with droops and at 3.0 and 3.6 V | all three | by hand, `signoff sim signoff/gimslope.toml model --corner C --samples 0` on the files of commit d903547 (the slow and fast errors read again with the constants written from the typical run) |
-| model_error_mismatch | within 3 C | model: -0.81 to +1.23 C over 9 of 10 fixed-seed samples; sample 5 stopped on an ngspice note inside a data line, since fixed | typical | by hand, the same with `--samples 10` |
-| model_error_stretch | within 1.5 C (stretch) | model: met at every corner and in the 9 samples | all three | same |
-| model_agreement | within 1 LSB | 0, 0, 0 LSB (codes 80, 61, 107 on both; model I_P/I_R within 0.0041 % of the transistors') | typical 27 C, slow -40 C, fast 125 C | by hand, `signoff sim signoff/gimslope.toml agreement --corner C` on the files of commit cb930b8 (typical on those of d903547, which read the same currents there) |
+| logic_bench | at most 0 failures | 0 failures in 3525 checks | none (RTL) | CI run |
+| logic_reset | at most 0 unknown outputs | 0 of the 29 output bits | none (RTL) | CI run |
+| flow_violations, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0, 78.768 ns, 0.109 ns | slow and fast Liberty | CI run |
+| model_error | within 3 C | model: -0.19 to +0.31 C (typical), -0.21 to +0.09 C (slow), -0.12 to +1.46 C (fast, largest at 125 C with droops), over 13 temperatures, quiet, with droops and at 3.0 and 3.6 V | all three | CI run |
+| model_error_mismatch | within 3 C | model: -0.81 to +1.23 C over the 10 fixed-seed samples | typical | CI run |
+| model_error_stretch | within 1.5 C (stretch) | model: 1.46 C at worst (fast, 125 C) | all three and the samples | CI run |
+| model_agreement | within 1 LSB | 0, 0, 0 LSB (codes 80, 61, 107 on both; model I_P/I_R within 0.0041 % of the transistors') | typical 27 C, slow -40 C, fast 125 C | CI run |
+| sequencer_errors (the project's own) | 0 | 0 at all nine points | all three, -40 to 125 C | CI run |
 
 The spike and supply shifts are fractional (the count corrected by its residues), and they stay within 0.017 LSB at all nine points, far inside the specification's 1 LSB. The integer code of a pass moved by one count in 8 of the 18 shifts, because the count of a pass also carries the residue that ZERO leaves. The rotate shift, pass 2 (unit 1 as Q1, after a pointer step) minus pass 1 (unit 0, after SETTLE), is within 0.0047 LSB at every point. It had been +0.142 LSB at slow and -40 C, and that was not a difference between units, as this README used to say, but the core still settling after the pointer step (design review, R15): the cascode bias vcas, made from 0.2 uA, was still 7 mV low when the next INTEGRATE began, and nb and pcas with it. The vcas and pcas generators now run on four units, and the startup bench's rotate_error_pct, the mean of I_P over the INTEGRATE after a pointer step against its settled value, less the same for an int_en cycle with no step, is within 0.004 % at its twelve points (0.117 % before). The fractional code of the convert run differs from 128 I_P/I_R by -0.046 to +0.017 LSB over the nine points (CI run). Under droops the block bench (benches/core_spike.sp, `signoff sim signoff/gimslope.toml core_spike --corner typical` by hand on commit 8e0c330, extracted core, 27 C) moved I_P / I_R by +0.047 %, against +2.04 % on the schematic before the select lines got their filtered rails; it was not run on the present cells.
 
@@ -108,7 +109,7 @@ Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples
 
 Crossed corners (`make crossed`, outside CI, schematic): each block's shortest bench at slow and 125 C, fast at 3.0 V and 125 C, level_up at ss, -40 C, 3.6 V with 1.08 V logic, and the passives crossed against the transistors at -40 and 125 C. Every case met its rows: phase margins of at least 77 deg, ptat_error_pct within 0.008 %, vce_max at most 1.207 V, and the level shifter switching both ways onto its rails. One case, the mismatch bench at ss with bcs passives and 125 C, first found no operating point in its closing transient and passed once the bench was mended. The table and the mend are in the design notes.
 
-signoff/pending lists every row and part that is not met or not built, with its reason.
+doc/datasheet.rst, with its plots, is drawn by `make datasheet` from the CI run of commit 81e0857. signoff/pending lists every figure of the project's own that is not met, with its reason; every row of the specification is met.
 
 ## Model
 
@@ -256,8 +257,8 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 ## CPU time
 
-Run counts come from `rusage all`, which the convert and startup decks print after their analysis. The counts here are those of the CI run (clean clone of commit 245911d, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores); the by-hand runs of the same benches on commit ed6c788 gave the same counts. Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
+Run counts come from `rusage all`, which the convert, startup, block and agreement decks print. The counts here are those of the CI run (clean clone of commit 81e0857, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores). Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
 
-Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The planted fault's rerun (typical, 27 C) never raises error, runs all seven passes and took 146.6 k against 0.15 M. The twelve startup runs took 0.129 M (9.4 k to 12.1 k each). So the gimslope runs needed 1.95 M against the 2.5 M aimed at. The clock source, the clock pin without a kit buffer and the integration method are what brought the converter runs from 2.27 M (design notes, cost of a clock edge). A supply move inside ROTATE would save one pass per move, but it left the next pass 0.26 to 0.33 LSB off (design notes, one converter run per point).
+Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The twelve startup runs took 0.129 M (9.4 k to 12.1 k each). The model bench's block runs took 23.7 k to 27.1 k each, 0.33 M over its 13 runs (three corners and ten samples), and each model run took 223 to 333 s of wall time in CI; by hand its block runs took 3 min 19 s of CPU at typical, so a run is about 3.5 CPU minutes against the 3 aimed at (signoff/pending, model_time). The agreement bench took 94 k to 97 k a corner (block runs 24 k to 26 k, the switching run 25 k, the converter's first pass 45 k to 49 k), 0.29 M. The planted comparator fault now stops its rerun when error rises before the first code, and the model's fault reruns the model bench at the three corners (75 k). So the gimslope runs needed about 2.5 M against the 3.0 M aimed at with the model and the flow. The flow took 128 s of wall time and 133 s of CPU by its logs.
 
-The clean-clone `.ci/run` of commit 245911d took 1509 s (25 minutes) with an empty HOME and was green: signoff/core.toml SIGNOFF PASS, signoff/gimslope.toml SIGNOFF OPEN with 11 of its 19 rows met (the 9 of 17 binding rows, rotate_shift and rotate_error_pct), and the planted fault caught. No run stalled. The run of commit e897cc4, with the earlier clock and trap at reltol 5e-4, took 1872 s, and earlier clean-clone runs with a convert and a supply run per point took 5598 s for commit ca89060, and with one supply run per case 4803 to 5819 s.
+The clean-clone `.ci/run` of commit 81e0857 took 2060 s (34 minutes) with an empty HOME and was green: signoff/core.toml SIGNOFF PASS, and signoff/gimslope.toml SIGNOFF PASS with all 20 of its items met (the 17 binding rows of the specification and the project's rotate_shift, rotate_error_pct and sequencer_errors), the stretch row met at 1.46 C, and the three planted faults caught. The run of commit 36ac863 took 2329 s and failed only its faults check (design notes, the comparator fault after the stuck-high fix). The run of commit 245911d, before the model, the agreement and the flow, took 1509 s.
