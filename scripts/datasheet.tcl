@@ -14,13 +14,7 @@ namespace eval datasheet {
 }
 
 proc datasheet::read_file {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [dualslope::read_text $path "file"]
 }
 
 # Every "name = number" line that a run printed
