@@ -1729,3 +1729,14 @@ Findings of a second block deck that was not merged
      substrate node inside the kit's npn13G2 until it was given a nodeset of
      0 V; the deck kept here reaches those temperatures by sweeps and never
      solves a fresh point there.
+
+Model runs stopped by the default time-out
+   Symptom: with ten mismatch samples at each of the three corners running at
+   once on eight cores (a load average near 20), the model bench's runs ended
+   with "ngspice stopped in the block runs" while the log was still in the
+   droop transient. Cause: the command bench had no ``minutes`` key, and the
+   default time-out stopped runs that took about 3.5 CPU minutes at a third of
+   a core each. Fix: ``minutes = 30`` on the model bench. In the CI run of
+   commit 81e0857, with thirteen model runs among the other benches, each took
+   223 to 333 s. Run: ``signoff sim signoff/gimslope.toml model --corner C``
+   on scratch copies of the files of commit d903547, three at once.

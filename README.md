@@ -124,7 +124,7 @@ The real-number model (rtl/gimslope_model.sv) stands for the analog part and is 
 
 The model bench (`signoff sim signoff/gimslope.toml model --corner slow`, or `make model` for every corner and the mismatch samples) runs the block deck once, then the model in long mode for one 4096-cycle code at each temperature: quiet at 3.3 V, with droops at 3.3 V, and quiet at 3.0 and 3.6 V. Each code is the sum of 32 passes over pointer positions 0 to 8 three times and 0 to 4, as on silicon. scripts/temperature.tcl trims on the quiet 27 C code and reads every code as a temperature, and the bench prints temp_error_c, the reading minus the true temperature, for all 52 codes, with the table in model.csv in its run folder.
 
-The conversion solves VBE(T) = VG0 - (VG0 - VBE0) T/T0 - c (kT/q) ln(T/T0) = x (kT/q) ln 8 for T, where x = 12 (1/mu - 0.6) is VBE/dVBE from the design's ratios and mu is the code over the cycles. The trim reads VBE0 at 27 C from the die's own code. VG0 and c are fixed for every die: scripts/curvature.tcl fits them to the quiet codes of the typical corner's model run (VG0 = 1.02493 V, c = 1.7417) and writes them into scripts/temperature.tcl. The fitted VG0 is well below silicon's band gap because it also absorbs what the design ratios leave out of x (the VBE copy's gain, the base-current compensation). So the typical corner's error shows only what two constants cannot follow, and the slow and fast corners and the mismatch samples are the test of the converter. With the physical constants (VG0 = 1.17 V, c = 3) the typical corner read -17.7 C at 125 C.
+The conversion solves VBE(T) = VG0 - (VG0 - VBE0) T/T0 - c (kT/q) ln(T/T0) = x (kT/q) ln 8 for T, where x = 12 (1/mu - 0.6) is VBE/dVBE from the design's ratios and mu is the code over the cycles. The trim reads VBE0 at 27 C from the die's own code. VG0 and c are fixed for every die: scripts/curvature.tcl fits them to the quiet codes of the typical corner's model run (VG0 = 1.02493 V, c = 1.7417, from `signoff sim signoff/gimslope.toml model --corner typical --samples 0` by hand on the files of commit d903547; the CI run of commit 81e0857 gave the same codes) and writes them into scripts/temperature.tcl. The fitted VG0 is well below silicon's band gap because it also absorbs what the design ratios leave out of x (the VBE copy's gain, the base-current compensation). So the typical corner's error shows only what two constants cannot follow, and the slow and fast corners and the mismatch samples are the test of the converter. With the physical constants (VG0 = 1.17 V, c = 3) the typical corner read -17.7 C at 125 C (model, the same run).
 
 The agreement bench runs the converter's first 128-cycle code on transistors (benches/agreement.sp, the convert bench's power-up and first pass) and the model's first code from the block data of the same corner, at the corner's own temperature and supply. ARM and ZERO come from the switching bench: the reset level, the switch steps and the comparator's trip level at the slope of I_R, so the model starts its first pass from the same residue as the transistors. It prints code_difference_lsb, model minus transistors, and the difference of the two current ratios.
 
@@ -259,6 +259,6 @@ So a 128-cycle code is limited by its quantisation, not by noise, and a 4096-cyc
 
 Run counts come from `rusage all`, which the convert, startup, block and agreement decks print. The counts here are those of the CI run (clean clone of commit 81e0857, extracted core, one ngspice thread per run, eight runs at a time on the 8 cores). Every deck runs Gear at reltol 1e-4 from signoff's header; the convert deck adds a 5 ns step limit and an abstol of 1 nA.
 
-Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The twelve startup runs took 0.129 M (9.4 k to 12.1 k each). The model bench's block runs took 23.7 k to 27.1 k each, 0.33 M over its 13 runs (three corners and ten samples), and each model run took 223 to 333 s of wall time in CI; by hand its block runs took 3 min 19 s of CPU at typical, so a run is about 3.5 CPU minutes against the 3 aimed at (signoff/pending, model_time). The agreement bench took 94 k to 97 k a corner (block runs 24 k to 26 k, the switching run 25 k, the converter's first pass 45 k to 49 k), 0.29 M. The planted comparator fault now stops its rerun when error rises before the first code, and the model's fault reruns the model bench at the three corners (75 k). So the gimslope runs needed about 2.5 M against the 3.0 M aimed at with the model and the flow. The flow took 128 s of wall time and 133 s of CPU by its logs.
+Each corner point runs the converter once: power-up under droops, SETTLE, two quiet passes, one drooped pass and the supply ends, five passes at slow and fast and seven at typical. A quiet clock period takes about 24 time points, a drooped one about 102. The nine convert runs took 161.9 k to 189.3 k Newton iterations at slow and fast and 195.0 k to 223.3 k at typical, 1.67 M in all against the 1.9 M aimed at, and none stalled. The twelve startup runs took 0.129 M (9.4 k to 12.1 k each). The model bench's block runs took 23.7 k to 27.1 k each, 0.33 M over its 13 runs (three corners and ten samples), and each model run took 223 to 333 s of wall time in CI; by hand its block runs took 3 min 19 s of CPU at typical, so a run is about 3.5 CPU minutes against the 3 aimed at (signoff/pending, model_time). The agreement bench took 94 k to 97 k a corner (block runs 24 k to 26 k, the switching run 25 k, the converter's first pass 45 k to 49 k), 0.29 M. The planted comparator fault now stops its rerun when error rises before the first code, and the model's fault reruns the model bench at the three corners (75 k). So the gimslope runs needed 2.496 M, summed over every `rusage` print of the CI run with the faults' reruns (the core_loop and integrator_loop decks print none), against the 2.5 M that the project holds them to. The agreement bench runs the model bench's whole block deck for the one pair of currents that it needs, about 75 k of that; a lighter block run for it was not built. The flow took 128 s of wall time and 133 s of CPU by its logs.
 
 The clean-clone `.ci/run` of commit 81e0857 took 2060 s (34 minutes) with an empty HOME and was green: signoff/core.toml SIGNOFF PASS, and signoff/gimslope.toml SIGNOFF PASS with all 20 of its items met (the 17 binding rows of the specification and the project's rotate_shift, rotate_error_pct and sequencer_errors), the stretch row met at 1.46 C, and the three planted faults caught. The run of commit 36ac863 took 2329 s and failed only its faults check (design notes, the comparator fault after the stuck-high fix). The run of commit 245911d, before the model, the agreement and the flow, took 1509 s.
