@@ -75,8 +75,9 @@ given.
      - A start-up that acts only on the supply ramp would pass a ramp-only
        bench and never restart after enable. A slow tail can pass against a
        reference taken 10 us later.
-     - The startup bench reads the PTAT current 20 us after the ramp and 20 us
-       after enable rises, each against the value after 200 us enabled.
+     - The startup bench reads the PTAT current 20 us after the end of the
+       ramp, with enable high through it, and 20 us after enable rises again
+       with the supply up, each against the value after 200 us enabled.
      - ``ptat_startup`` (startup bench)
    * - 7
      - moderate

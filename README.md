@@ -90,7 +90,7 @@ The figures below come from transistor simulation with core_bjt drawn and extrac
 | rotate_error_pct (the project's own) | within 0.01 % | -0.0025 to +0.0040 % (edge_error_pct, printed beside it: -0.019 to +0.0015 %) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | integrator_phase_margin | at least 60 deg | 80.4 to 81.2 deg (typical), 80.3 to 81.5 deg (fast), 80.6 to 81.0 deg (slow) | all three, -40 to 125 C | CI run |
 | core_phase_margin | at least 60 deg | 87.5 to 89.5 deg (typical), 86.2 to 88.5 deg (fast), 88.6 to 90.5 deg (slow); replica loop 75.2 to 83.4 deg; loop gain at 10 Hz 77 to 89 dB | all three, -40 to 125 C | CI run, both configurations (the same figures) |
-| ptat_startup | within 1 % | -0.320 to +0.0063 % (largest at slow, 125 C, 3.0 V, 20 us after enable) | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
+| ptat_startup | within 1 % | -0.320 to +0.0063 % over the two cases that the startup bench runs: enable high through the ramp, read 20 us after the ramp's end, and enable raised again with the supply up, read 20 us after that edge (largest at slow, 125 C, 3.0 V, in the second). The bench does not read 20 us after an enable raised during the ramp, and does not run a power-up with enable raised at the ramp's end, so these figures are not the worst over power-up sequences | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | vce_max | at most 1.5 V | 1.142 V (slow, -40 C, 3.6 V); every npn13G2, the replica included | all three, -40 and 125 C, 3.0 and 3.6 V | CI run |
 | logic_bench | at most 0 failures | 0 failures in 3525 checks | none (RTL) | CI run |
 | logic_reset | at most 0 unknown outputs | 0 of the 29 output bits | none (RTL) | CI run |
