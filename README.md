@@ -109,7 +109,7 @@ Mismatch (`signoff sim signoff/gimslope.toml mismatch --corner typical --samples
 
 Crossed corners (`make crossed`, outside CI, schematic): each block's shortest bench at slow and 125 C, fast at 3.0 V and 125 C, level_up at ss, -40 C, 3.6 V with 1.08 V logic, and the passives crossed against the transistors at -40 and 125 C. Every case met its rows: phase margins of at least 77 deg, ptat_error_pct within 0.008 %, vce_max at most 1.207 V, and the level shifter switching both ways onto its rails. One case, the mismatch bench at ss with bcs passives and 125 C, first found no operating point in its closing transient and passed once the bench was mended. The table and the mend are in the design notes.
 
-doc/datasheet.rst, with its plots, is drawn by `make datasheet` from the CI run of commit 81e0857. signoff/pending lists every figure of the project's own that is not met, with its reason; every row of the specification is met.
+doc/datasheet.rst, with its plots, is drawn by `make datasheet` from the clean-clone CI run of commit 01005ce. signoff/pending lists every figure of the project's own that is not met, with its reason; every row of the specification is met.
 
 ## Model
 
